@@ -219,11 +219,36 @@ be shortened next.
 ## Stopband floor
 
 The calibrated response (cal bench, .ac at tt, schematic, whole sign-off run of
-2026-12-22, plotted then in doc/response.png) falls at 40 dB per decade to about 60 MHz and then flattens
-near -30 dB. Something couples the input to the output directly at high
-frequency. No row of the specification reaches that far (the 30 MHz tone of the
-system bench is 19.3 dB down, as a Butterworth response should be), but the path
-is still to be found.
+2026-12-22, plotted then in doc/response.png) falls at 40 dB per decade to about
+60 MHz and then flattens near -30 dB. No row of the specification reaches that
+far (the 30 MHz tone of the system bench is 19.3 dB down, as a Butterworth
+response should be), but for an ADC's anti-alias filter the floor is the
+rejection that counts.
+
+The path is the vl rail. The input current enters vl through Qin, and above the
+rail loop's crossover (40 MHz) vl has about 940 ohm to ground. C1 and C2 return
+to vl, so n1 and n2 follow it, but only as far as C2 against the parasitic
+capacitance from n2 to vss (the sinks' drains and the wiring, about 2% of C2).
+What is left appears across Qo's base and emitter. We probed it in an .ac run of
+the 60 uA core below (extracted core, code 16, tt, `ac` deck with probes): at
+100 MHz vl moved 939 V per A of input and Qo's base-emitter voltage 33 V per A,
+against 1,332 V per A at 1 MHz, and the rejection at 100 MHz was -31.5 dB.
+
+Attempt 1 lowered the rail's impedance with capacitance on vl (same tree and
+deck, loop margin from the loops bench, tt):
+
+| On vl | 100 MHz | Untrimmed fc | vl loop margin |
+|---|---|---|---|
+| nothing | -31.5 dB | 9.59 MHz | 46.6 deg |
+| 100 pF | -44.8 dB | not read | 8.5 deg |
+| 50 ohm rsil and 100 pF in series | -41.8 dB | 9.95 MHz | 27.3 deg |
+| 100 ohm rsil and 50 pF in series | -39.6 dB | 9.81 MHz | settling run stopped |
+
+The capacitance moves the rail's pole inside the loop's crossover, and it also
+moves the untrimmed cutoff, so the rail is part of the filter's own response
+near fc. A fix needs the rail loop designed around a large vl capacitance
+(its dominant pole at vl, the shunt gate fast), at 4,400 to 67,000 um2 of
+capacitor, and the row stays listed.
 
 ## Solver for the settling runs
 
@@ -313,6 +338,84 @@ its output by 1.6% sigma over 40 mismatch draws of the mirror alone at tt; a
 follows the ramp current one for one, so the 1u/2u copy alone is most of the
 2.3% sigma of the mismatch run. The larger mirror is in the 60 uA core's bias
 block and not yet in this release.
+
+
+## The 60 uA core, second round
+
+The 60 uA core, the PTAT supply detector, the vl rail cascode and the drawn
+core were brought together again on one tree and run this round, each figure
+below with the extracted core and the other blocks as schematics. It is still
+not the release, because its power-up and its calibration still miss rows that
+the release meets (the last items).
+
+- The fast_hot power-up latch was not a latch. The power-up decks of the
+  earlier round used the core's schematic, which lost its wire loads when the
+  core was drawn, and at tt and fast_hot they stopped with 'timestep too small'
+  in the PTAT (8.7 us and 11.9 us, code 16) and printed the levels at the stop
+  (n1 at 0.09 V). KLU, method=trap, reltol 1e-3 and rshunt stopped at the same
+  instant. The same decks with the extracted core ran to their end and the core
+  started at tt and fast_hot (code 16, 19.9 and 19.6 uA out), and with the
+  filter hold below at slow_cold and fast_hot too (19.7 and 19.5 uA). Restarting
+  from the printed levels left them at once, and a start-up aid built for the
+  latch (a junction on n1 that draws current from xh) broke the settling runs at
+  fast_hot, so it was left out.
+- The extracted core's row dummies, ten npn13G2 units with every terminal on
+  vss, stopped the seeded operating point at tt: the ac bench fell back on gmin
+  and source stepping and passed its 6 minute limit, as did the noise bench.
+  They carry no current, and layout/selft_off.py now leaves them out of the
+  netlist. ac then converged at once: -0.18 dB and 9.59 MHz untrimmed at tt,
+  -0.17 dB and 11.89 MHz at fast_hot.
+- The cascode gate stack starved at every corner. Mb4, the NMOS diode between
+  vcg4 and vcg3, sits with its source near 2 V and its threshold raised by body
+  effect to about 1 V, so vcg4 sat at vdd (3.0 V at slow_cold, 3.26 V at tt) and
+  the diodes under it carried almost nothing: vcg3 1.99 V, vref2 1.29 V and vl
+  0.48 V at slow_cold, and F at 0.21 V collector to emitter. vcg4 now has its own
+  quarter-current leg into vcg3, and at tt vl rose from 0.69 to 0.77 V. vcg4
+  itself still runs out of room at slow_cold, where no NMOS cascode gate fits
+  under 3.0 V.
+- The dac's copy filter held the copies off through the slow_cold power-up: iout
+  was 0 from 6 to 11 us, and when cal_en shorted the filter 1 us before the first
+  ramp, the copies came on in one step (iout 698 uA, n1 at 0.05 V for 2.5 us), so
+  the first trial of the search ran on a core still recovering. Both filters are
+  now shorted from power-up until the PTAT's ok rises, and again while cal_en is
+  high (biquad_bias, filter hold).
+- iout spikes at power-up because of two faults in the dac. Its cascode line
+  vcasn was fed from iref, so iref charged to 1.6 V before vcasn formed and the
+  finger array pulled gline to 0.05 V. And the copies came up together, while
+  id must charge the 5 pF sink gate filter at a sixth of I02's current, so I02
+  flowed into n2 before the sinks were on and Qo carried about beta times I02
+  (555 uA at tt, code 16, schematic core). The input cascode is now self-biased
+  (iref is its gate, a 32 kohm rppd drops to the NMOS gate line) and id sits on
+  the unfiltered gate line. With a timed window shorting the copy filter, the
+  10 us ramp then stayed at or under 20.35 uA at every corner and codes 0, 16
+  and 31 (schematic core). With the filter hold above in its place, id no longer
+  leads and iout still reached 808, 785 and 834 uA at tt, slow_cold and fast_hot
+  (code 16, extracted core), so the two fixes still have to be reconciled. On the
+  1 ms ramp iout reached 220 uA at tt with either dac: i03 is out of headroom
+  while vdd is between 1.6 and 2.5 V and I01 and I02 are already at full
+  current, and iout goes as I01 I02 / I03 squared.
+- The PTAT detector now trips at 2.94 V rising at slow_cold (block deck, 30 seeds:
+  sigma 22 mV, 13 mV without seed 4, whose pcas leaves the core mirror 0.19 V).
+  Against the biquad's own dropout it has no room: with the old gate stack the
+  untrimmed gain at slow_cold was already 1% off its 3.6 V value at 3.04 V.
+- The vl loop margin is 46.6 deg at tt (loops bench).
+- With the dac change below, the noise bench at tt gave 18.95 nA, 47.00 dB, but
+  from a transient operating point after Newton, gmin and source stepping had
+  failed, so it does not count yet.
+- Calibration is off centre, not off track. Static decks at code 16 (extracted
+  core, cal_en high) put the ramp's crossing at 3.651, 4.328 and 3.027 us at tt,
+  slow_cold and fast_hot, against 3.337, 3.941 and 2.691 us for a 10 MHz cutoff,
+  so the crossing is 9 to 12% late at every corner while it follows 1/fc within
+  3%. IC1 runs at 2.958, 2.952 and 2.977 times Iptat (3.03 expected), the copy at
+  1.018 to 1.022 of IC1/50, and crep carries 0.33 to 0.34 pF more than its three
+  capacitor units (the core's coupling to n1, n2 and vl, the wiring and the
+  comparator). The search at tt ended at code 23 and 10.91 MHz. With Rthr at 77
+  units the crossing moves to 3.349, 3.971 and 2.777 us, and the cal bench ended
+  at code 18 (tt), code 28 with 10.16 MHz (slow_cold) and code 9 (fast_hot), but
+  the response's settling run then stopped with 'timestep too small' in the
+  PTAT at tt and fast_hot. The power-up transient of this tree stops in the PTAT
+  at several instants that move with unrelated changes (Rthr, the dac), which is
+  the next thing to find.
 
 ## Work not in this release
 
