@@ -1,17 +1,18 @@
-* Trim DAC, master current 2 k Iref with k = 0.70 + 0.60 code/31
-.subckt dac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu
+* Trim DAC, master current k Iref/2 with k = 0.70 + 0.60 code/31
+.subckt dac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu cal_enb
 
-* Every nmos copy is built from 1u/8u fingers, one finger per LSB (Iref 1.2/31 = 0.774 uA).
-* The long fingers run in strong inversion, which lowers their noise from 1 kHz up.
+* Every nmos copy is built from 1u/8u fingers, one finger per LSB (Iref 0.3/31 = 0.194 uA).
+* The master runs at a quarter of the core current to save supply current; its noise
+* and the array's sit under the copy gate filter once calibration is idle.
 * bb4..bb0 are left unconnected because an unselected bit is simply opened.
 
 * input diode
-* 31/1.2 = 25.83 fingers, cascoded so its VDS matches every copy
-XMNin nin iref vss vss sg13_hv_nmos w=25.83u l=8u ng=26 ad=8.782p as=8.782p pd=52.34u ps=52.34u
-XMCin iref vcasn nin vss sg13_hv_nmos w=25.83u l=1u ng=26 ad=8.782p as=8.782p pd=52.34u ps=52.34u
+* 31/0.3 = 103.3 fingers, cascoded so its VDS matches every copy
+XMNin nin iref vss vss sg13_hv_nmos w=103.3u l=8u ng=104 ad=35.1p as=35.1p pd=209u ps=209u
+XMCin iref vcasn nin vss sg13_hv_nmos w=103.3u l=1u ng=104 ad=35.1p as=35.1p pd=209u ps=209u
 
 * fixed part, k = 0.70
-* 2 x 0.70 x 31/1.2 = 36.17 fingers
+* 2 x 0.70 x 31/1.2 = 36.17 fingers, so the array sinks k Iref/2
 XMNfix nfix iref vss vss sg13_hv_nmos w=36.17u l=8u ng=36 ad=12.3p as=12.3p pd=73.02u ps=73.02u
 XMCfix gline vcasn nfix vss sg13_hv_nmos w=36.17u l=1u ng=36 ad=12.3p as=12.3p pd=73.02u ps=73.02u
 
@@ -37,40 +38,47 @@ XMNb4 nb4 iref vss vss sg13_hv_nmos w=16u l=8u ng=16 ad=5.44p as=5.44p pd=32.68u
 XMSb4 sb4 b4 nb4 vss sg13_hv_nmos w=16u l=0.45u ng=16 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 XMCb4 gline vcasn sb4 vss sg13_hv_nmos w=16u l=1u ng=16 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
-* master
-* 80u/2u for matching and 1/f noise, 3.2 kohm degeneration drops 0.13 V at k = 1
-XRm vdd sm vss rppd w=2u l=24u b=0
-XMPm dm gline sm vdd sg13_hv_pmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
-XMPcm gline vcasp dm vdd sg13_hv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
+* master, 10 uA at k = 1
+* the same device and 12.5 kohm degeneration as the id copy, 0.13 V drop
+XRm vdd sm vss rppd w=2u l=96u b=0
+XMPm dm gline sm vdd sg13_hv_pmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=40.7u ps=40.7u
+XMPcm gline vcasp dm vdd sg13_hv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=40.7u ps=40.7u
 
 * output copies
-* Exact copies of the master, so each output carries 2 k Iref.
-XRi01 vdd si01 vss rppd w=2u l=24u b=0
-XMPi01 di01 gline si01 vdd sg13_hv_pmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
-XMPci01 i01 vcasp di01 vdd sg13_hv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
+* i01, i02 and i03 are six times the master (60 uA at k = 1), id equals it for
+* the sink master, iu is four times it for the vl rail.
+XRi01 vdd si01 vss rppd w=3u l=24u b=0
+XMPi01 di01 glf si01 vdd sg13_hv_pmos w=120u l=2u ng=12 ad=40.8p as=40.8p pd=240.7u ps=240.7u
+XMPci01 i01 vcasp di01 vdd sg13_hv_pmos w=120u l=1u ng=12 ad=40.8p as=40.8p pd=240.7u ps=240.7u
 
-XRi02 vdd si02 vss rppd w=2u l=24u b=0
-XMPi02 di02 gline si02 vdd sg13_hv_pmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
-XMPci02 i02 vcasp di02 vdd sg13_hv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
+XRi02 vdd si02 vss rppd w=3u l=24u b=0
+XMPi02 di02 glf si02 vdd sg13_hv_pmos w=120u l=2u ng=12 ad=40.8p as=40.8p pd=240.7u ps=240.7u
+XMPci02 i02 vcasp di02 vdd sg13_hv_pmos w=120u l=1u ng=12 ad=40.8p as=40.8p pd=240.7u ps=240.7u
 
-XRi03 vdd si03 vss rppd w=2u l=24u b=0
-XMPi03 di03 gline si03 vdd sg13_hv_pmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
-XMPci03 i03 vcasp di03 vdd sg13_hv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
+XRi03 vdd si03 vss rppd w=3u l=24u b=0
+XMPi03 di03 glf si03 vdd sg13_hv_pmos w=120u l=2u ng=12 ad=40.8p as=40.8p pd=240.7u ps=240.7u
+XMPci03 i03 vcasp di03 vdd sg13_hv_pmos w=120u l=1u ng=12 ad=40.8p as=40.8p pd=240.7u ps=240.7u
 
-XRid vdd sid vss rppd w=2u l=24u b=0
-XMPid did gline sid vdd sg13_hv_pmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
-XMPcid id vcasp did vdd sg13_hv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
+XRid vdd sid vss rppd w=2u l=96u b=0
+XMPid did glf sid vdd sg13_hv_pmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=40.7u ps=40.7u
+XMPcid id vcasp did vdd sg13_hv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=40.7u ps=40.7u
 
 XRiu vdd siu vss rppd w=2u l=24u b=0
-XMPiu diu gline siu vdd sg13_hv_pmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
+XMPiu diu glf siu vdd sg13_hv_pmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
 XMPciu iu vcasp diu vdd sg13_hv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
+
+* copy gate filter, 40 kHz, shorted while cal_en is high so the copies follow the code.
+* It removes the noise of iref, the finger array and the master from every copy.
+XRgf gline glf vss rppd w=0.5u l=770u b=0
+XCgf glf vdd cap_cmim w=81.6u l=81.6u
+XMgf gline cal_enb glf vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * cascode bias
 * Both legs run at Iref/16. The 1u/8u pmos diode sets vcasp low enough that the
 * degenerated sources keep 0.24 V across them at code 31 and slow_cold.
 * vcasn comes from the input side rather than the master, so the block also starts from
 * vcasn at 0 V and gline at vdd.
-XMNbias vcasp iref vss vss sg13_hv_nmos w=1.61u l=8u ng=1 ad=0.5474p as=0.5474p pd=3.9u ps=3.9u
+XMNbias vcasp iref vss vss sg13_hv_nmos w=6.44u l=8u ng=1 ad=2.19p as=2.19p pd=13.6u ps=13.6u
 XMPbias vcasp vcasp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPbias2 vcasn vcasp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 1 pF holds vcasp when the cascode sources jump at a code step. Without it the weak

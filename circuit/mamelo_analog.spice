@@ -4,11 +4,11 @@
 
 * bias and trim
 Xptat vdd vddd vss cal_en_h iref icas ithr icmp bias_ok ptat
-Xdac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu dac
+Xdac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu cal_en_hb dac
 
 * filter core and its bias
 Xcore vss vl iin c1 co i01 i02 i03 n1 n2 xh cta cf xl crep biquad_core
-Xcorebias vdd vss iout id iu icas cal_en_h icopy vl c1 co cta cf n1 n2 xl biquad_bias
+Xcorebias vdd vss iout id iu icas cal_en_h icopy vl c1 co cta cf n1 n2 biquad_bias
 
 * calibration ramp and comparator
 Xcalramp vdd vss icopy ithr crep ramp_rst_h cal_en_h vramp vthr calramp
