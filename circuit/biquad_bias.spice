@@ -30,7 +30,11 @@ Xrail vss vl iu iu vref2 vcg3 vl_rail
 XMb0 icas icas vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
 XMb1 pb icas vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
 XMb2 pb pb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMb3 vcg4 pb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XMb3 vcg3 pb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+* vcg4 has its own quarter-current leg into vcg3. Stacked in series with the
+* diodes, Mb4's body effect (source near 2 V) pushed the stack into dropout at
+* slow_cold and starved vcg3, vref2 and vl; now only vcg4 runs out of room there.
+XMb5 vcg4 pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMb4 vcg4 vcg4 vcg3 vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
 XQk3 vcg3 vcg3 vref2 vss npn13G2 Nx=1 selft=0
 XQk2 vref2 vref2 vref1 vss npn13G2 Nx=1 selft=0
