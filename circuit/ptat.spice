@@ -219,14 +219,15 @@ XMPQ ncasq vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u
 XRQ ncasq ncas vss rppd w=0.5u l=300u b=0
 
 * supply detector
-* Node sup is a replica of the biquad's tallest stack, three VBE of diodes at
-* 1.25 uA a unit. vlow is high while vdd is below sup plus the drop across XRP1
-* to XRP4 (5 uA, about 0.7 V at 27 C). That drop is PTAT, so it covers the
-* dac's own headroom, which grows when hot, and the VBE that the replica's
-* units lose against D1 to D3 at ten times their current density.
-* For a two-VBE stack, remove XQU3_0 and XQU3_1, rename u2 to sup, and
-* shorten XRP1 to XRP4 to about 65u each.
-XMPSUP sup gate_in vdd vdd sg13_hv_pmos w=1u l=2u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Node sup is a replica of the i03 stack, three VBE of diodes at 1.25 uA a
+* unit. vlow is high while vdd is below sup plus the PTAT drop across XRP1 to
+* XRP4, which covers the dac's own headroom and the VBE that the replica's
+* units lose against D1 to D3 at eight times their current density.
+* bias_ok rises at 2.94 V at slow_cold and 2.89 V at fast_hot, about 50 mV
+* above where it falls. The biquad's gain leaves its 3.0 V value by 1% near
+* 2.88 V (slow_cold) and 2.81 V (fast_hot), because the cascode gate stack
+* runs against vdd there, so the trip is placed between that and 3.0 V.
+XMPSUP sup gate_in vdd vdd sg13_hv_pmos w=4u l=8u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XQU3_0 sup sup u2 vss npn13G2 Nx=1 selft=0
 XQU3_1 sup sup u2 vss npn13G2 Nx=1 selft=0
 XQU2_0 u2 u2 u1 vss npn13G2 Nx=1 selft=0
@@ -235,27 +236,29 @@ XQU1_0 u1 u1 vss vss npn13G2 Nx=1 selft=0
 XQU1_1 u1 u1 vss vss npn13G2 Nx=1 selft=0
 
 * reference below vdd
-XMPIP nbias gate_in vdd vdd sg13_hv_pmos w=1u l=2u ng=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNIP nbias nbias vss vss sg13_hv_nmos w=4u l=4u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRP1 vdd rp1 vss rppd w=0.5u l=68.5u b=0
-XRP2 rp1 rp2 vss rppd w=0.5u l=68.5u b=0
-XRP3 rp2 rp3 vss rppd w=0.5u l=68.5u b=0
-XRP4 rp3 sref vss rppd w=0.5u l=68.5u b=0
-XMNP sref nbias vss vss sg13_hv_nmos w=8u l=4u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* Most of the trip spread is the spread of the current through XRP1 to XRP4,
+* so it comes from large long devices, and every nbias device has l=16u.
+XMPIP nbias gate_in vdd vdd sg13_hv_pmos w=4u l=8u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMNIP nbias nbias vss vss sg13_hv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRP1 vdd rp1 vss rppd w=0.5u l=99u b=0
+XRP2 rp1 rp2 vss rppd w=0.5u l=99u b=0
+XRP3 rp2 rp3 vss rppd w=0.5u l=99u b=0
+XRP4 rp3 sref vss rppd w=0.5u l=99u b=0
+XMNP sref nbias vss vss sg13_hv_nmos w=8u l=16u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * comparator, sup against sref
-XMNT stail nbias vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNA cmpa sref stail vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNB cmpo sup stail vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMPLA cmpa cmpa vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPLB cmpo cmpa vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPO vlow cmpo vdd vdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNO vlow nbias vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNT stail nbias vss vss sg13_hv_nmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNA cmpa sref stail vss sg13_hv_nmos w=16u l=2u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNB cmpo sup stail vss sg13_hv_nmos w=16u l=2u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPLA cmpa cmpa vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMPLB cmpo cmpa vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMPO vlow cmpo vdd vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMNO vlow nbias vss vss sg13_hv_nmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* hysteresis, about 50 mV
+* hysteresis, 53 mV at slow_cold and 80 mV at fast_hot
 * While vlow is high, 0.3 uA more through XRP lowers sref.
 XMNH sref vlow hys vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMNHS hys nbias vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNHS hys nbias vss vss sg13_hv_nmos w=0.5u l=16u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * vlow filter, about 10 ns
 XRF vlow vlowf vss rppd w=0.5u l=200u b=0
