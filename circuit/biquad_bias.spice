@@ -1,5 +1,5 @@
 * Mamelo biquad bias: collector cascodes, sinks, vl rail, cascode gate stack, ramp copy
-.subckt biquad_bias vdd vss iout id iu icas cal_en icopy vl c1 co cta cf n1 n2
+.subckt biquad_bias vdd vss iout id iu icas cal_en ok filt_b icopy vl c1 co cta cf n1 n2
 * collector cascodes
 * wide, so VGS stays near threshold: F, Q1 and Qo keep VCE near 0.5 V at slow_cold
 XMc1 c1p vcg3 c1 vss sg13_hv_nmos w=40u l=0.5u ng=4 ad=13.6p as=13.6p pd=80.7u ps=80.7u
@@ -17,11 +17,25 @@ XMs2a n2 sg sd2a vss sg13_hv_nmos w=30u l=4u ng=1 ad=10.2p as=10.2p pd=60.7u ps=
 XRs2a sd2a vss vss rppd w=3u l=18u b=0
 XMs2b n2 sg sd2b vss sg13_hv_nmos w=30u l=4u ng=1 ad=10.2p as=10.2p pd=60.7u ps=60.7u
 XRs2b sd2b vss vss rppd w=3u l=18u b=0
-* sink gate filter, 0.3 MHz, shorted while cal_en is high so the sinks follow the code.
+* sink gate filter, 0.3 MHz, shorted while hold is high so the sinks follow the code.
 * It must stay faster than the dac's copy filter, see the core architecture notes.
 XRsg id sg vss rppd w=0.5u l=200u b=0
 XCsg sg vss cap_cmim w=57.7u l=57.7u
-XMsg id cal_en sg vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMsg id hold sg vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
+
+* filter hold, high from power-up until the bias is valid and again while cal_en is high
+* The filters held the dac copies off for 5 us of the slow_cold power-up, and
+* the copies then came on in one step when cal_en shorted them, 1 us before
+* the first ramp of the search (cal bench, slow_cold). filt_b drives the dac's
+* copy filter switch, hold the sink filter switch.
+XMokp okn ok vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMokn okn ok vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XMfp1 fp cal_en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMfp2 filt_b okn fp vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMfn1 filt_b cal_en vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XMfn2 filt_b okn vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XMhp hold filt_b vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMhn hold filt_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
 
 * vl rail, its loop closed from the sense collector to the shunt gate
 Xrail vss vl iu iu vref2 vcg3 vl_rail
@@ -56,6 +70,8 @@ Cw_vcg3 vcg3 vss 20f
 Cw_vcg4 vcg4 vss 10f
 Cw_iu iu vss 10f
 Cw_c1p c1p vss 10f
+Cw_okn okn vss 5f
+Cw_hold hold vss 5f
 .ends biquad_bias
 
 * vl rail: common-base sense Qr and NMOS shunt Msh, fed with iu from the dac.

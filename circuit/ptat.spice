@@ -2,13 +2,13 @@
 * Every npn13G2 has selft=0, as in the biquad: the kit's thermal node stalls
 * the solver near zero current, and no unit here dissipates more than 30 uW.
 
-.subckt ptat vdd vddd vss cal_en iref icas ithr icmp bias_ok
-Xcore vdd vddd vss cal_en iref icas ithr icmp bias_ok pgate pgate ptat_core
+.subckt ptat vdd vddd vss cal_en iref icas ithr icmp bias_ok ok
+Xcore vdd vddd vss cal_en iref icas ithr icmp bias_ok ok pgate pgate ptat_core
 .ends ptat
 
 * gate_in carries every mirror gate except the diode side, gate_out is the
 * diode node. ptat ties them together, and the loop-gain bench breaks them.
-.subckt ptat_core vdd vddd vss cal_en iref icas ithr icmp bias_ok gate_in gate_out
+.subckt ptat_core vdd vddd vss cal_en iref icas ithr icmp bias_ok ok gate_in gate_out
 
 * pmos mirror, 16 fingers of 0.5u/2u at 1.25 uA each
 * 20 uA at VSG near 1.2 V, long enough for 1:1 copies at every corner

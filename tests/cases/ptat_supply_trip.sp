@@ -4,7 +4,7 @@ ptat supply detector: bias_ok trip points on a slow vdd triangle, with the dac a
 Vsup vdd 0 pwl(0 0 10u 3.3 20u 3.3 110u 2.4 200u 3.3)
 Vsupd vddd 0 pwl(0 0 5u {vddd})
 
-X1 vdd vddd 0 0 iref icas ithr icmp bias_ok ptat
+X1 vdd vddd 0 0 iref icas ithr icmp bias_ok ok ptat
 Vsense iref dacin 0
 X2 vdd 0 dacin vdd 0 0 0 0 0 vdd vdd vdd vdd i01 i02 i03 id iu vdd dac
 
