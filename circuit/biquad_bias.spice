@@ -1,5 +1,5 @@
 * Mamelo biquad bias: collector cascodes, sinks, vl rail, cascode gate stack, ramp copy
-.subckt biquad_bias vdd vss iout id iu icas cal_en icopy vl c1 co cta cf n1 n2
+.subckt biquad_bias vdd vss iout id iu icas cal_en icopy vl c1 co cta cf n1 n2 xh
 * collector cascodes
 * wide, so VGS stays near threshold: F, Q1 and Qo keep VCE near 0.5 V at slow_cold
 XMc1 c1p vcg3 c1 vss sg13_hv_nmos w=40u l=0.5u ng=4 ad=13.6p as=13.6p pd=80.7u ps=80.7u
@@ -46,12 +46,34 @@ XMcp c1p c1p vdd vdd sg13_hv_pmos w=200u l=8u ng=10 ad=68p as=68p pd=210u ps=210
 XMcq cq c1p vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
 XMcs icopy cal_en cq vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
+* u1 loop start-up aid
+* With IC2 near zero the u1 loop has a second stable state: Tx saturates, n1
+* sits near vss and Q2's base follows it down. Qst draws Ta's current from xh
+* while n1 is below about 0.2 V, which takes u1 down until Q2 conducts again.
+* Its base sits one VBE plus 5 uA x 36 kohm (PTAT) up, so with n1 at its normal
+* level (0.55 V or more) it carries a few nA at most. With its base on vref1 it
+* settled at n1 = 0.22 V with the core still stuck; 50 kohm leaked 50 nA at
+* 105 C and 3.0 V.
+XMsa sb pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XRsa sb sd vss rppd w=0.5u l=70u b=0
+XQsd sd sd vss vss npn13G2 Nx=1 selft=0
+XQsta st sb n1 vss npn13G2 Nx=1 selft=0
+XQstb st sb n1 vss npn13G2 Nx=1 selft=0
+XQstc st sb n1 vss npn13G2 Nx=1 selft=0
+XQstd st sb n1 vss npn13G2 Nx=1 selft=0
+XQste st sb n1 vss npn13G2 Nx=1 selft=0
+XQstf st sb n1 vss npn13G2 Nx=1 selft=0
+* cascode on vref2 keeps Qst under 1.5 V while xh is high
+XMst xh vref2 st vss sg13_hv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+
 * wire estimates
 Cw_vref2 vref2 vss 10f
 Cw_vcg3 vcg3 vss 20f
 Cw_vcg4 vcg4 vss 10f
 Cw_iu iu vss 10f
 Cw_c1p c1p vss 10f
+Cw_st st vss 5f
+Cw_sb sb vss 5f
 .ends biquad_bias
 
 * vl rail: common-base sense Qr and NMOS shunt Msh, fed with iu from the dac.

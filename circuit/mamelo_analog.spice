@@ -8,7 +8,7 @@ Xdac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu cal_en_hb
 
 * filter core and its bias
 Xcore vss vl iin c1 co i01 i02 i03 n1 n2 xh cta cf xl crep biquad_core
-Xcorebias vdd vss iout id iu icas cal_en_h icopy vl c1 co cta cf n1 n2 biquad_bias
+Xcorebias vdd vss iout id iu icas cal_en_h icopy vl c1 co cta cf n1 n2 xh biquad_bias
 
 * calibration ramp and comparator
 Xcalramp vdd vss icopy ithr crep ramp_rst_h cal_en_h vramp vthr calramp
@@ -39,6 +39,7 @@ Cw_c1 c1 vss 10f
 Cw_co co vss 10f
 Cw_cta cta vss 5f
 Cw_cf cf vss 5f
+Cw_xh xh vss 5f
 Cw_vthr vthr vss 10f
 Cw_cal_en_h cal_en_h vss 40f
 Cw_ramp_rst_h ramp_rst_h vss 10f
