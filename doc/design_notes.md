@@ -399,7 +399,7 @@ the release meets (the last items).
   Against the biquad's own dropout it has no room: with the old gate stack the
   untrimmed gain at slow_cold was already 1% off its 3.6 V value at 3.04 V.
 - The vl loop margin is 46.6 deg at tt (loops bench).
-- With the dac change below, the noise bench at tt gave 18.95 nA, 47.00 dB, but
+- With the dac change above, the noise bench at tt gave 18.95 nA, 47.00 dB, but
   from a transient operating point after Newton, gmin and source stepping had
   failed, so it does not count yet.
 - Calibration is off centre, not off track. Static decks at code 16 (extracted
@@ -409,7 +409,9 @@ the release meets (the last items).
   3%. IC1 runs at 2.958, 2.952 and 2.977 times Iptat (3.03 expected), the copy at
   1.018 to 1.022 of IC1/50, and crep carries 0.33 to 0.34 pF more than its three
   capacitor units (the core's coupling to n1, n2 and vl, the wiring and the
-  comparator). The search at tt ended at code 23 and 10.91 MHz. With Rthr at 77
+  comparator). Before the filter hold the search had ended at codes 15, 15 and
+  13 (9.42, 7.96 and 12.13 MHz), with its first trial spoiled as above; with the
+  hold it ended at code 23 and 10.91 MHz at tt. With Rthr at 77
   units the crossing moves to 3.349, 3.971 and 2.777 us, and the cal bench ended
   at code 18 (tt), code 28 with 10.16 MHz (slow_cold) and code 9 (fast_hot), but
   the response's settling run then stopped with 'timestep too small' in the
