@@ -176,6 +176,10 @@ but what is left after the search is wider. Seed 1 ends just under the limit,
 and the attenuation at twice the cutoff spreads from 11.3 to 13.3 dB, which
 says that Q still moves with mismatch.
 
+In the whole CI run of 2026-12-23 on a clean clone (commit e63aeb3), the nine
+that finished gave 10.07, 9.91, 10.13, 9.83, 10.01, 10.10, 10.36, 9.76 and
+9.64 MHz (seeds 1 to 4 and 6 to 10), with codes from 8 to 30.
+
 Seed 5 never raised done. Its bias_ok stayed low, so the search never started.
 The PTAT block's level check trips at 93.6% of the final current (a 4:28 pair on
 1/16 copies), and the replica check compares 9 against 10 PMOS fingers. Both
