@@ -311,7 +311,11 @@ with switches on cal_en that short the filters during the search. It gave
 19.72 nA, 46.65 dB and 1.934 mW at tt (noise and power benches, schematic), a
 -0.16 dB gain and 9.62 MHz untrimmed.
 
-It is not in this release, because it does not start at every corner. The u1
+It is not in this release. The latch described next was later found to be a
+power-up transient that had stopped in the simulator (see the second round
+below); what keeps the core out now is listed there.
+
+It did not seem to start at every corner. The u1
 loop has a second stable state: with IC2 at zero, Ta's emitter rises, Tx turns
 fully on and pulls n1 to ground, and Q2's base follows through Q01, so IC2
 stays at zero. At fast_hot (codes 0 and 31) the 60 uA core fell into it during
