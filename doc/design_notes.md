@@ -315,8 +315,8 @@ It is not in this release. The latch described next was later found to be a
 power-up transient that had stopped in the simulator (see the second round
 below); what keeps the core out now is listed there.
 
-It did not seem to start at every corner. The u1
-loop has a second stable state: with IC2 at zero, Ta's emitter rises, Tx turns
+It did not seem to start at every corner. We took the u1
+loop to have a second stable state: with IC2 at zero, Ta's emitter rises, Tx turns
 fully on and pulls n1 to ground, and Q2's base follows through Q01, so IC2
 stays at zero. At fast_hot (codes 0 and 31) the 60 uA core fell into it during
 the 10 us supply ramp (power-up decks of the static circuit, schematic): at
@@ -346,7 +346,6 @@ its output by 1.6% sigma over 40 mismatch draws of the mirror alone at tt; a
 follows the ramp current one for one, so the 1u/2u copy alone is most of the
 2.3% sigma of the mismatch run. The larger mirror is in the 60 uA core's bias
 block and not yet in this release.
-
 
 ## The 60 uA core, second round
 
@@ -397,8 +396,9 @@ the release meets (the last items).
   the unfiltered gate line. With a timed window shorting the copy filter, the
   10 us ramp then stayed at or under 20.35 uA at every corner and codes 0, 16
   and 31 (schematic core). With the filter hold above in its place, id no longer
-  leads and iout still reached 808, 785 and 834 uA at tt, slow_cold and fast_hot
-  (code 16, extracted core), so the two fixes still have to be reconciled. On the
+  leads and iout still reached 785 and 834 uA at slow_cold and fast_hot (code
+  16, extracted core), and 808 uA at tt in a run that stopped in the PTAT at
+  8.6 us, so the two fixes still have to be reconciled. On the
   1 ms ramp iout reached 220 uA at tt with either dac: i03 is out of headroom
   while vdd is between 1.6 and 2.5 V and I01 and I02 are already at full
   current, and iout goes as I01 I02 / I03 squared.
@@ -419,8 +419,7 @@ the release meets (the last items).
   capacitor units (the core's coupling to n1, n2 and vl, the wiring and the
   comparator). Before the filter hold the search had ended at codes 15, 15 and
   13 (9.42, 7.96 and 12.13 MHz), with its first trial spoiled as above; with the
-  hold it ended at code 23 and 10.91 MHz at tt. With Rthr at 77
-  units the crossing moves to 3.349, 3.971 and 2.777 us, and the cal bench ended
+  hold it ended at code 23 and 10.91 MHz at tt. With Rthr at 77 units the crossing moves to 3.349, 3.971 and 2.777 us, and the cal bench ended
   at code 18 (tt), code 28 with 10.16 MHz (slow_cold) and code 9 (fast_hot), but
   the response's settling run then stopped with 'timestep too small' in the
   PTAT at tt and fast_hot. The power-up transient of this tree stops in the PTAT
