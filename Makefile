@@ -1,9 +1,10 @@
 # Mamelo build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/mamelo.toml
 
-.PHONY: all deps rtl test pytest signoff run crossings slow-ramp mismatch30 clean
+.PHONY: all deps rtl layout extract test pytest signoff run crossings slow-ramp mismatch30 clean
 
 all: rtl
 
@@ -13,14 +14,25 @@ deps:
 rtl:
 	$(MAKE) -f rtl/Makefile
 
+# drawn blocks; PYTHON_EXE must have the klayout module
+layout:
+	$(PYTHON_EXE) layout/biquad_core.py build/layout/biquad_core.gds
+
+# Magic's extraction of the core, with selft=0 put back on every npn13G2
+extract: layout
+	signoff extract signoff/biquad_core.toml biquad_core
+	$(PYTHON) layout/selft_off.py build/extracted/biquad_core.spice build/extracted/biquad_core_selft0.spice
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extract
+	signoff run signoff/biquad_core.toml
 	signoff run $(CONFIG)
 
-# pytest first, the sign-off verdict last
-test: rtl pytest
+# pytest first, the drawn core's verdict, then the whole circuit's
+test: rtl extract pytest
+	signoff run signoff/biquad_core.toml
 	signoff run $(CONFIG)
 
 # the whole circuit at tt: power-up, calibration, two tones, and a plot
@@ -36,14 +48,14 @@ run: rtl
 OUTSIDE := benches/outside_ci.toml
 CROSSINGS := slow_cold,fast_hot_3v0,mos_ff_passives_wcs,mos_ss_passives_bcs
 
-crossings: rtl
+crossings: rtl extract
 	signoff sim $(OUTSIDE) ptat_start ptat_loop ac cal --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
-slow-ramp: rtl
+slow-ramp: rtl extract
 	signoff sim $(OUTSIDE) cal_slow --corner tt,slow_cold,fast_hot --out build/signoff/slow_ramp
 
 # thirty samples drawn apart from CI's ten
-mismatch30: rtl
+mismatch30: rtl extract
 	signoff sim $(CONFIG) cal --corner tt --samples 30 --seed 7 --out build/signoff/mismatch30
 
 clean:

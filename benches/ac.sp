@@ -21,7 +21,7 @@ end
 let iout_dc_ua = i(Vload)*1e6
 echo "iout_dc_ua = $&iout_dc_ua"
 
-ac dec 20 1e4 1e8
+ac dec 20 1e4 1e9
 let gain = mag(i(Vload))
 meas ac gain_100k find gain at=1e5
 if gain_100k le 0
@@ -34,5 +34,7 @@ let gdb = db(gain/gain_100k)
 meas ac f3db when gdb=-3.0103 fall=1
 let fc_mhz = f3db/1e6
 echo "fc_untrimmed_mhz = $&fc_mhz"
+* stopband: iout over iin at 100 MHz against the 100 kHz gain, negative in dB
+meas ac rej_100mhz_db find gdb at=1e8
 .endc
 .end

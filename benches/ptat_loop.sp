@@ -9,7 +9,7 @@ PTAT loop gain at the mirror gates
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
-Xcore vdd vddd 0 vdd iref icas ithr icmp bias_ok gin gout ptat_core
+Xcore vdd vddd 0 vdd iref icas ithr icmp bias_ok ok gin gout ptat_core
 
 * next-stage loads
 XMIREF iref iref 0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -1,42 +1,62 @@
 * Mamelo biquad bias: collector cascodes, sinks, vl rail, cascode gate stack, ramp copy
-.subckt biquad_bias vdd vss iout id iu icas cal_en icopy vl c1 co cta cf n1 n2 xl
+.subckt biquad_bias vdd vss iout id iu icas cal_en ok filt_b icopy vl c1 co cta cf n1 n2
 * collector cascodes
-XMc1 c1p vcg3 c1 vss sg13_hv_nmos w=10u l=0.6u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
-XMco iout vcg3 co vss sg13_hv_nmos w=10u l=0.6u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
-XMta vdd vcg4 cta vss sg13_hv_nmos w=10u l=0.6u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
-XMf vdd vcg3 cf vss sg13_hv_nmos w=10u l=0.6u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+* wide, so VGS stays near threshold: F, Q1 and Qo keep VCE near 0.5 V at slow_cold
+XMc1 c1p vcg3 c1 vss sg13_hv_nmos w=40u l=0.5u ng=4 ad=13.6p as=13.6p pd=80.7u ps=80.7u
+XMco iout vcg3 co vss sg13_hv_nmos w=40u l=0.5u ng=4 ad=13.6p as=13.6p pd=80.7u ps=80.7u
+XMta vdd vcg4 cta vss sg13_hv_nmos w=40u l=0.5u ng=4 ad=13.6p as=13.6p pd=80.7u ps=80.7u
+XMf vdd vcg3 cf vss sg13_hv_nmos w=40u l=0.5u ng=4 ad=13.6p as=13.6p pd=80.7u ps=80.7u
 
-* sinks: master from id, copies under n1 (I01), n2 (Id + I02) and xl (If)
-* 20u/4u for flicker noise, 2.4 kohm rppd degeneration (0.1 V) for thermal noise
-XMs0 id id sd0 vss sg13_hv_nmos w=20u l=4u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
-XRs0 sd0 vss vss rppd w=2u l=18u b=0
-XMs1 n1 id sd1 vss sg13_hv_nmos w=20u l=4u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
-XRs1 sd1 vss vss rppd w=2u l=18u b=0
-XMs2a n2 id sd2a vss sg13_hv_nmos w=20u l=4u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
-XRs2a sd2a vss vss rppd w=2u l=18u b=0
-XMs2b n2 id sd2b vss sg13_hv_nmos w=20u l=4u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
-XRs2b sd2b vss vss rppd w=2u l=18u b=0
-XMs3 xl id sd3 vss sg13_hv_nmos w=20u l=4u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u
-XRs3 sd3 vss vss rppd w=2u l=18u b=0
+* sinks: master from id (k x 10 uA), copies under n1 (I01) and n2 (Id + I02)
+* 30u/4u at 60 uA for flicker noise, 1.56 kohm rppd degeneration (0.1 V)
+XMs0 id id sd0 vss sg13_hv_nmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+XRs0 sd0 vss vss rppd w=2u l=72u b=0
+XMs1 n1 sg sd1 vss sg13_hv_nmos w=30u l=4u ng=1 ad=10.2p as=10.2p pd=60.7u ps=60.7u
+XRs1 sd1 vss vss rppd w=3u l=18u b=0
+XMs2a n2 sg sd2a vss sg13_hv_nmos w=30u l=4u ng=1 ad=10.2p as=10.2p pd=60.7u ps=60.7u
+XRs2a sd2a vss vss rppd w=3u l=18u b=0
+XMs2b n2 sg sd2b vss sg13_hv_nmos w=30u l=4u ng=1 ad=10.2p as=10.2p pd=60.7u ps=60.7u
+XRs2b sd2b vss vss rppd w=3u l=18u b=0
+* sink gate filter, 0.3 MHz, shorted while hold is high so the sinks follow the code.
+* It must stay faster than the dac's copy filter, see the core architecture notes.
+XRsg id sg vss rppd w=0.5u l=200u b=0
+XCsg sg vss cap_cmim w=57.7u l=57.7u
+XMsg id hold sg vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
-* vl rail: common-base sense Qr and NMOS shunt; iu from the dac loads iu
-* Qr's base sits two VBE up, so vl settles one VBE up and absorbs the input
-* and output emitter currents without moving.
-XQra iu vref2 vl vss npn13G2 Nx=1 selft=0
-XQrb iu vref2 vl vss npn13G2 Nx=1 selft=0
-XQrc iu vref2 vl vss npn13G2 Nx=1 selft=0
-XQrd iu vref2 vl vss npn13G2 Nx=1 selft=0
-XMsh vl iu vss vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
-* bleeder, 23 uA: until the dac runs the shunt is off, and the input current
-* would lift vl, and with it n1 and n2 through C1 and C2, above 3 V
-XRbleed vl vss vss rppd w=0.5u l=58u b=0
-XCvlc iu vss cap_cmim w=10u l=10u
+* filter hold
+* hold shorts the sink gate filter from power-up until the bias is valid and
+* again while cal_en is high. filt_b, low only while ok and cal_en are both
+* high, shorts the dac's copy filter during calibration; before ok the dac
+* joins it through a slow path instead (its en port).
+* With both filters shorted from power-up the copies ran at full current
+* while the sink gate still charged, and iout reached 811 uA at tt.
+XMokp okn ok vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMokn okn ok vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+* holdb = nor(cal_en, okn), hold its inverse
+XMfp1 fp cal_en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMfp2 holdb okn fp vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMfn1 holdb cal_en vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XMfn2 holdb okn vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XMhp hold holdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMhn hold holdb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+* filt_b = nand(ok, cal_en)
+XMnp1 filt_b ok vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMnp2 filt_b cal_en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMnn1 filt_b ok nn vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMnn2 nn cal_en vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+
+* vl rail, its loop closed from the sense collector to the shunt gate
+Xrail vss vl iu iu vref2 vcg3 vl_rail
 
 * cascode gate stack from icas: vref2 = 2 VBE, vcg3 = 3 VBE, vcg4 = 3 VBE + VGS
 XMb0 icas icas vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
 XMb1 pb icas vss vss sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
 XMb2 pb pb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMb3 vcg4 pb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XMb3 vcg3 pb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+* vcg4 has its own quarter-current leg into vcg3. Stacked in series with the
+* diodes, Mb4's body effect (source near 2 V) pushed the stack into dropout at
+* slow_cold and starved vcg3, vref2 and vl; now only vcg4 runs out of room there.
+XMb5 vcg4 pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMb4 vcg4 vcg4 vcg3 vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
 XQk3 vcg3 vcg3 vref2 vss npn13G2 Nx=1 selft=0
 XQk2 vref2 vref2 vref1 vss npn13G2 Nx=1 selft=0
@@ -46,8 +66,10 @@ XCk3 vcg3 vss cap_cmim w=10u l=10u
 XCk4 vcg4 vss cap_cmim w=10u l=10u
 
 * ramp copy 2 IC1/100 = IC1/50, only while cal_en is high
-XMcp c1p c1p vdd vdd sg13_hv_pmos w=50u l=2u ng=1 ad=17p as=17p pd=100.7u ps=100.7u
-XMcq cq c1p vdd vdd sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+* 4u/8u for the copy: a 1u/2u copy spread the ramp current by 1.6% sigma
+* (40 mismatch samples of the mirror alone at tt), 4u/8u by 0.36%
+XMcp c1p c1p vdd vdd sg13_hv_pmos w=200u l=8u ng=10 ad=68p as=68p pd=210u ps=210u
+XMcq cq c1p vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
 XMcs icopy cal_en cq vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * wire estimates
@@ -56,4 +78,33 @@ Cw_vcg3 vcg3 vss 20f
 Cw_vcg4 vcg4 vss 10f
 Cw_iu iu vss 10f
 Cw_c1p c1p vss 10f
+Cw_okn okn vss 5f
+Cw_hold hold vss 5f
+Cw_holdb holdb vss 5f
 .ends biquad_bias
+
+* vl rail: common-base sense Qr and NMOS shunt Msh, fed with iu from the dac.
+* Qr's base sits two VBE up, so vl settles one VBE up and absorbs the input
+* and output emitter currents without moving. sense and gate are one net in
+* biquad_bias; they are separate ports so that the loop bench can break it.
+.subckt vl_rail vss vl sense gate vref2 vcg3
+XQra qrc vref2 vl vss npn13G2 Nx=1 selft=0
+XQrb qrc vref2 vl vss npn13G2 Nx=1 selft=0
+XQrc qrc vref2 vl vss npn13G2 Nx=1 selft=0
+XQrd qrc vref2 vl vss npn13G2 Nx=1 selft=0
+* Qr's collector cascode on the core cascodes' gate
+* The dac's outputs come up before vref2 at power-up, so sense runs up to
+* vdd while Qr is still off; the cascode holds Qr's collector below
+* vcg3 - VGS (2.07 V across Qr without it, tt). 40u against body effect:
+* Qr keeps 0.39 to 0.49 V and the shunt gate 0.22 to 0.40 V above the
+* cascode's source over the corners.
+XMrc sense vcg3 qrc vss sg13_hv_nmos w=40u l=0.6u ng=1 ad=13.6p as=13.6p pd=80.7u ps=80.7u
+XMsh vl gate vss vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
+* bleeder, 23 uA: until the dac runs the shunt is off, and the input current
+* would lift vl, and with it n1 and n2 through C1 and C2, above 3 V
+XRbleed vl vss vss rppd w=0.5u l=58u b=0
+XCvlc sense vss cap_cmim w=10u l=10u
+
+* wire estimates
+Cw_qrc qrc vss 10f
+.ends vl_rail

@@ -3,12 +3,12 @@
 + cal_en ramp_rst cmp bias_ok
 
 * bias and trim
-Xptat vdd vddd vss cal_en_h iref icas ithr icmp bias_ok ptat
-Xdac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu dac
+Xptat vdd vddd vss cal_en_h iref icas ithr icmp bias_ok ok ptat
+Xdac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu filt_b ok dac
 
 * filter core and its bias
 Xcore vss vl iin c1 co i01 i02 i03 n1 n2 xh cta cf xl crep biquad_core
-Xcorebias vdd vss iout id iu icas cal_en_h icopy vl c1 co cta cf n1 n2 xl biquad_bias
+Xcorebias vdd vss iout id iu icas cal_en_h ok filt_b icopy vl c1 co cta cf n1 n2 biquad_bias
 
 * calibration ramp and comparator
 Xcalramp vdd vss icopy ithr crep ramp_rst_h cal_en_h vramp vthr calramp
@@ -41,6 +41,8 @@ Cw_cta cta vss 5f
 Cw_cf cf vss 5f
 Cw_vthr vthr vss 10f
 Cw_cal_en_h cal_en_h vss 40f
+Cw_ok ok vss 20f
+Cw_filt_b filt_b vss 20f
 Cw_ramp_rst_h ramp_rst_h vss 10f
 Cw_b4 b4 vss 10f
 Cw_b3 b3 vss 10f

@@ -2,13 +2,13 @@
 * Every npn13G2 has selft=0, as in the biquad: the kit's thermal node stalls
 * the solver near zero current, and no unit here dissipates more than 30 uW.
 
-.subckt ptat vdd vddd vss cal_en iref icas ithr icmp bias_ok
-Xcore vdd vddd vss cal_en iref icas ithr icmp bias_ok pgate pgate ptat_core
+.subckt ptat vdd vddd vss cal_en iref icas ithr icmp bias_ok ok
+Xcore vdd vddd vss cal_en iref icas ithr icmp bias_ok ok pgate pgate ptat_core
 .ends ptat
 
 * gate_in carries every mirror gate except the diode side, gate_out is the
 * diode node. ptat ties them together, and the loop-gain bench breaks them.
-.subckt ptat_core vdd vddd vss cal_en iref icas ithr icmp bias_ok gate_in gate_out
+.subckt ptat_core vdd vddd vss cal_en iref icas ithr icmp bias_ok ok gate_in gate_out
 
 * pmos mirror, 16 fingers of 0.5u/2u at 1.25 uA each
 * 20 uA at VSG near 1.2 V, long enough for 1:1 copies at every corner
@@ -17,9 +17,11 @@ XMPC1 base pcas a1 vdd sg13_hv_pmos w=8u l=1u ng=4 ad=2.72p as=2.72p pd=16.68u p
 XMP2 a2 gate_out vdd vdd sg13_hv_pmos w=8u l=2u ng=16 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMPC2 gate_out pcas a2 vdd sg13_hv_pmos w=8u l=1u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* Q2 collector cascode, wide so that VGS sits near threshold. Q2 keeps
-* 0.34 to 0.57 V across it over the corners (ncas is two VBE up)
-XMNC2 gate_out ncas c2 vss sg13_hv_nmos w=40u l=1u ng=8 ad=13.6p as=13.6p pd=80.68u ps=80.68u
+* Q2 collector cascode, wide so that VGS sits near threshold
+* Its gate ncasq sits on ncas plus the drop of XRQ, which keeps Q2 at 0.5 V
+* or more when hot at 3.0 V. On ncas alone Q2 had 0.33 V there, with its
+* base-collector junction forward biased.
+XMNC2 gate_out ncasq c2 vss sg13_hv_nmos w=40u l=1u ng=8 ad=13.6p as=13.6p pd=80.68u ps=80.68u
 
 * 1:8 pair, 16 against 128 units
 * The 144 units are placed as a 12 by 12 common-centroid array of 3 by 3
@@ -202,21 +204,70 @@ XMPB pcas pcas vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1 ad=0.17p as=0.17p pd=1.68u 
 XMNCB pcas ncas cb vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XQB cb base vss vss npn13G2 Nx=1 selft=0
 
-* replica of the tallest biquad stack, also the two-VBE cascode line
+* two-VBE cascode line
 * 10 fingers of 0.5u/20u, about 1.1 uA
 XMPREP rtop gate_in vdd vdd sg13_hv_pmos w=5u l=20u ng=10 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XQR1 rtop rtop ncas vss npn13G2 Nx=1 selft=0
 XQR2 ncas ncas rlow vss npn13G2 Nx=1 selft=0
 XQR3 rlow rlow vss vss npn13G2 Nx=1 selft=0
 
-* replica current check, 9 of the 10 fingers as reference
-XMPREF rbad gate_in vdd vdd sg13_hv_pmos w=4.5u l=20u ng=9 ad=1.53p as=1.53p pd=9.68u ps=9.68u
-XMNCR rbad ncas cr vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XQRM cr rlow vss vss npn13G2 Nx=1 selft=0
+* Q2 cascode gate, ncas plus 0.25 to 0.5 V
+* XRQ is fed from a long PMOS with its gate on vss rather than from a mirror
+* copy. A copy of gate_in carries the loop onto Q2's collector, and it raised
+* the peak loop gain from -9.3 to about -2.7 dB.
+XMPQ ncasq vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XRQ ncasq ncas vss rppd w=0.5u l=300u b=0
+
+* supply detector
+* Node sup is a replica of the i03 stack, three VBE of diodes at 1.25 uA a
+* unit. vlow is high while vdd is below sup plus the PTAT drop across XRP1 to
+* XRP4, which covers the dac's own headroom and the VBE that the replica's
+* units lose against D1 to D3 at eight times their current density.
+* bias_ok rises at 2.94 V at slow_cold and 2.89 V at fast_hot, about 50 mV
+* above where it falls. The biquad's gain leaves its 3.0 V value by 1% near
+* 2.88 V (slow_cold) and 2.81 V (fast_hot), because the cascode gate stack
+* runs against vdd there, so the trip is placed between that and 3.0 V.
+XMPSUP sup gate_in vdd vdd sg13_hv_pmos w=4u l=8u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQU3_0 sup sup u2 vss npn13G2 Nx=1 selft=0
+XQU3_1 sup sup u2 vss npn13G2 Nx=1 selft=0
+XQU2_0 u2 u2 u1 vss npn13G2 Nx=1 selft=0
+XQU2_1 u2 u2 u1 vss npn13G2 Nx=1 selft=0
+XQU1_0 u1 u1 vss vss npn13G2 Nx=1 selft=0
+XQU1_1 u1 u1 vss vss npn13G2 Nx=1 selft=0
+
+* reference below vdd
+* Most of the trip spread is the spread of the current through XRP1 to XRP4,
+* so it comes from large long devices, and every nbias device has l=16u.
+XMPIP nbias gate_in vdd vdd sg13_hv_pmos w=4u l=8u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMNIP nbias nbias vss vss sg13_hv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRP1 vdd rp1 vss rppd w=0.5u l=99u b=0
+XRP2 rp1 rp2 vss rppd w=0.5u l=99u b=0
+XRP3 rp2 rp3 vss rppd w=0.5u l=99u b=0
+XRP4 rp3 sref vss rppd w=0.5u l=99u b=0
+XMNP sref nbias vss vss sg13_hv_nmos w=8u l=16u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* comparator, sup against sref
+XMNT stail nbias vss vss sg13_hv_nmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNA cmpa sref stail vss sg13_hv_nmos w=16u l=2u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNB cmpo sup stail vss sg13_hv_nmos w=16u l=2u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPLA cmpa cmpa vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMPLB cmpo cmpa vdd vdd sg13_hv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMPO vlow cmpo vdd vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMNO vlow nbias vss vss sg13_hv_nmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* hysteresis, 53 mV at slow_cold and 80 mV at fast_hot
+* While vlow is high, 0.3 uA more through XRP lowers sref.
+XMNH sref vlow hys vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNHS hys nbias vss vss sg13_hv_nmos w=0.5u l=16u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* vlow filter, about 10 ns
+XRF vlow vlowf vss rppd w=0.5u l=200u b=0
+XCF vlowf vss cap_cmim w=8u l=8u
 
 * Iptat level check
-* A 1:7 pair on 1/16 copies with 16 x Rptat trips at ln(7)/ln(8) = 93.6%
-* of the final Iptat at every corner. Node iok rises above the trip.
+* A 1:2 pair on 1/16 copies with 16 x Rptat trips at ln(2)/ln(8), a third of
+* the final Iptat, far from the final state whatever the pair's mismatch.
+* Node iok rises above the trip.
 XMPDA da gate_in vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPDB iok gate_in vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNCD iok ncas cd vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -232,26 +283,6 @@ XQDB4 cd da ed vss npn13G2 Nx=1 selft=0
 XQDB5 cd da ed vss npn13G2 Nx=1 selft=0
 XQDB6 cd da ed vss npn13G2 Nx=1 selft=0
 XQDB7 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB8 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB9 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB10 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB11 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB12 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB13 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB14 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB15 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB16 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB17 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB18 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB19 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB20 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB21 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB22 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB23 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB24 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB25 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB26 cd da ed vss npn13G2 Nx=1 selft=0
-XQDB27 cd da ed vss npn13G2 Nx=1 selft=0
 XRDET1 ed rdet1 vss rppd w=2u l=4u b=0
 XRDET2 rdet1 rdet2 vss rppd w=2u l=4u b=0
 XRDET3 rdet2 rdet3 vss rppd w=2u l=4u b=0
@@ -338,7 +369,7 @@ XRDET80 rdet79 vss vss rppd w=2u l=4u b=0
 * cascoded Q1 copy, so it falls only once both the base and the cascode
 * line are up.
 * While it is high it pulls the diode node and pcas down, which turns on
-* the mirrors, the replica and so the cascodes.
+* the mirrors and so the cascodes.
 XMPW start vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XQS cs base vss vss npn13G2 Nx=1 selft=0
 XMNCS start ncas cs vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -348,12 +379,10 @@ XMNI2 pcas start vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.6
 * bias_ok logic at vdd level
 XMIB_P iokb iok vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMIB_N iokb iok vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* ok = nor(iokb, rbad, start)
-XMNOR_P1 n1 iokb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNOR_P2 n2 rbad n1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNOR_P3 ok start n2 vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* ok = nor(iokb, vlowf, start), pseudo-NMOS so that no stack node floats
+XMPOK ok gate_in vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNOR_N1 ok iokb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMNOR_N2 ok rbad vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNOR_N2 ok vlowf vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNOR_N3 ok start vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * level down to vddd
@@ -365,8 +394,11 @@ XMLD1 okb vss vddd vddd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0
 XCOKB vddd okb cap_cmim w=6u l=6u
 XMPD1 okb ok pd vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPD2 pd iok vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMOUT_P bias_ok okb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMOUT_N bias_ok okb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* output inverter, long devices to slow the bias_ok edge
+* With l=0.13u some supply sweeps stopped at a bias_ok edge with 'timestep
+* too small' in the core's npn13G2 units.
+XMOUT_P bias_ok okb vddd vddd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMOUT_N bias_ok okb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * loop compensation, 0.5 pF on each cascode line and 1 pF on the diode node
 * The cascode lines follow the loop through their slow bias legs, and
@@ -385,4 +417,36 @@ Cw_e2 e2 vss 10f
 Cw_iok iok vss 5f
 Cw_start start vss 5f
 Cw_okb okb vss 5f
+Cw_ncasq ncasq vss 5f
+Cw_sup sup vss 5f
+Cw_sref sref vss 5f
+Cw_cmpo cmpo vss 5f
+Cw_vlow vlow vss 5f
+* short local nodes, about 5 fF each. A saturated npn13G2 collector with no
+* capacitance of its own (cs under QS, near 17 mV) stopped the search
+* transient of one mismatch sample with 'timestep too small' at 15 us.
+Cw_cs cs vss 5f
+Cw_cb cb vss 5f
+Cw_cd cd vss 5f
+Cw_c2 c2 vss 10f
+Cw_da da vss 5f
+Cw_ed ed vss 5f
+Cw_rtop rtop vss 5f
+Cw_rlow rlow vss 5f
+Cw_u1 u1 vss 5f
+Cw_u2 u2 vss 5f
+Cw_a1 a1 vss 5f
+Cw_a2 a2 vss 5f
+Cw_s_iref s_iref vss 5f
+Cw_s_icas s_icas vss 5f
+Cw_s_ithr s_ithr vss 5f
+Cw_s_icmp s_icmp vss 5f
+Cw_nbias nbias vss 5f
+Cw_stail stail vss 5f
+Cw_cmpa cmpa vss 5f
+Cw_hys hys vss 5f
+Cw_iokb iokb vss 5f
+Cw_pd pd vss 5f
+Cw_cal_enb cal_enb vss 5f
+Cw_pcas_en pcas_en vss 5f
 .ends ptat_core

@@ -148,6 +148,71 @@ def cutoff_hz(freq, gain, ref_freq):
     return float(10.0 ** log_cut)
 
 
+# Loop gain
+
+def _complex(label, values, size):
+    array = _samples(label, values)
+    if array.size != size:
+        raise MeasurementError(f"{label} has {array.size} points, expected {size}")
+    return array.astype(complex)
+
+
+def loop_gain(return_v, drive_v, source_i):
+    """Loop gain of a loop broken by a 0 V source, from two .ac runs (Middlebrook's double injection).
+
+    The source runs from the drive node (+), which feeds the loop, to the return
+    node (-), where the loop comes back. In the first run it carries 1 V ac:
+    return_v and drive_v are the node voltages of that run. In the second it
+    carries none and 1 A ac is injected into the return node: source_i is the
+    current that ngspice reports through the source in that run. A negative
+    feedback loop gives a positive real gain at low frequency.
+    """
+    size = _samples("return_v", return_v).size
+    return_v = _complex("return_v", return_v, size)
+    drive_v = _complex("drive_v", drive_v, size)
+    source_i = _complex("source_i", source_i, size)
+    if np.any(drive_v == 0) or np.any(source_i == 0):
+        raise MeasurementError("the drive voltage or the source current is zero, so the break is open")
+    voltage_ratio = -return_v / drive_v
+    into_drive = -source_i
+    current_ratio = (1.0 - into_drive) / into_drive
+    return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
+
+
+def phase_margin_deg(freq, gain):
+    """(phase margin in degrees, frequency) at the worst 0 dB crossing of a loop gain.
+
+    gain is complex and positive real at the lowest frequency for negative
+    feedback. A loop that never rises above or never falls below 0 dB has no
+    margin to give and fails, as does one that is regenerative at the lowest
+    frequency.
+    """
+    freq = _axis("freq", freq)
+    gain = _complex("gain", gain, freq.size)
+    if freq[0] <= 0:
+        raise MeasurementError(f"freq: must be positive, starts at {freq[0]:g}")
+    if np.any(gain == 0):
+        raise MeasurementError("gain: zero at some frequency")
+    gain_db = 20.0 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90.0:
+        raise MeasurementError(
+            f"the loop gain's phase is {phase[0]:.1f} deg at {freq[0]:g} Hz, so the loop is not negative feedback there")
+    if gain_db[0] <= 0:
+        raise MeasurementError(f"the loop gain is {gain_db[0]:.2f} dB at {freq[0]:g} Hz, never above 0 dB")
+    sign = np.sign(gain_db)
+    crossings = np.flatnonzero(sign[:-1] != sign[1:])
+    if crossings.size == 0:
+        raise MeasurementError(f"the loop gain never falls to 0 dB up to {freq[-1]:g} Hz")
+    margins = []
+    log_freq = np.log10(freq)
+    for k in crossings:
+        share = gain_db[k] / (gain_db[k] - gain_db[k + 1])
+        at = 10.0 ** (log_freq[k] + share * (log_freq[k + 1] - log_freq[k]))
+        margins.append((float(180.0 + phase[k] + share * (phase[k + 1] - phase[k])), float(at)))
+    return min(margins)
+
+
 # Spectra of transients
 
 def _resample(t, x, t_start, duration, samples):

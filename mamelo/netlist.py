@@ -99,6 +99,46 @@ def npn_instances(text, model="npn13g2"):
     return found
 
 
+def break_loop(text, subckt, instance, port, name):
+    """Netlist text with a loop broken at one port of an instance inside a subcircuit.
+
+    The port moves to a new net (name_drive) and a 0 V source V{name} runs from
+    it back to the port's old net, which also gets a current source I{name}
+    from ground; both carry no ac until the bench sets it. Returns the text and
+    the old net, which is the loop's return node.
+    """
+    lines = text.splitlines()
+    inside = False
+    found = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1:
+            inside = fields[1].lower() == subckt.lower()
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword == instance.lower():
+            found.append(index)
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} lines of {instance} in .subckt {subckt}, expected one")
+    index = found[0]
+    if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+        raise MeasurementError(f"{instance} runs over a continuation line")
+    fields = lines[index].split()
+    nodes = [position for position, field in enumerate(fields[1:], start=1) if "=" not in field][:-1]
+    if not 0 <= port < len(nodes):
+        raise MeasurementError(f"{instance} has {len(nodes)} nets, no port {port}")
+    old = fields[nodes[port]]
+    drive = f"{name}_drive"
+    fields[nodes[port]] = drive
+    lines[index:index + 1] = [" ".join(fields),
+                              f"V{name} {drive} {old} dc 0 ac 0",
+                              f"I{name} 0 {old} dc 0 ac 0"]
+    return "\n".join(lines) + "\n", old
+
+
 def deck_text(*paths):
     """Concatenated text of the deck files, with a clear error for a missing one."""
     parts = []
