@@ -114,7 +114,7 @@ def transient_deck(env, header, source_level, tones=(), ramp=STANDARD, saves=Non
     io = settling.charged(io, source_level)
     deck_text = "\n".join([cells, analog, top])
     npns = netlist.npn_instances(deck_text + "\nXdut vdd vddd 0 iin iout clk rst_n done cal_fail mamelo\n")
-    saved = {"v(done)", "v(cal_fail)", "i(vload)", "i(vin_sense)"}
+    saved = {"v(done)", "v(cal_fail)", "v(xdut.cal_en)", "v(xdut.bias_ok)", "i(vload)", "i(vin_sense)"}
     saved |= {f"v(xdut.trim{bit})" for bit in range(5)}
     saved |= {netlist.voltage_name(net) for _, collector, emitter in npns
               for net in (collector, emitter) if net not in netlist.GROUND}
@@ -166,6 +166,10 @@ def transient_deck(env, header, source_level, tones=(), ramp=STANDARD, saves=Non
         lines.append(f"let trim{bit}_v = v(xdut.trim{bit})[last]")
         lines.append(f"echo \"trim{bit}_v = $&trim{bit}_v\"")
     lines += [
+        "let cal_en_max = vecmax(v(xdut.cal_en))",
+        "echo \"cal_en_max_v = $&cal_en_max\"",
+        "let bias_ok_max = vecmax(v(xdut.bias_ok))",
+        "echo \"bias_ok_max_v = $&bias_ok_max\"",
         "let fail_v = v(cal_fail)[last]",
         "echo \"cal_fail_v = $&fail_v\"",
         "meas tran iout_end avg i(Vload) from=$&t_from to=$&t_end",
@@ -333,12 +337,26 @@ def main(mode):
         fc, atten = response(env, folder, header, code, "calibrated", iout_reference=figures["iout_end"])
         device, largest = measure.largest(vce)
         print(figure_line("code", code))
-        print(figure_line("cal_fail", 1 if figures["cal_fail_v"] > float(env["SIGNOFF_VDDD"]) / 2 else 0))
+        print(figure_line("cal_fail", measure.logic_high(figures["cal_fail_v"], float(env["SIGNOFF_VDDD"]))))
         print(figure_line("t_done_us", figures["t_done_us"]))
         print(figure_line("fc_mhz", fc / 1e6))
         print(figure_line("atten_2fc_db", atten))
         print(f"largest vce at {device}")
         print(figure_line("vce_max_v", largest))
+    elif mode == "dropout":
+        # vdd ramps to the row's supply, under the supply detector's trip, and
+        # stays there; the search must not start
+        header = header_at(env["SIGNOFF_HEADER"])
+        deck, _ = transient_deck(env, header, input_level(env, folder, header),
+                                 stop_after_done=False)
+        figures = run_ngspice(folder, "dropout", deck)
+        vddd = float(env["SIGNOFF_VDDD"])
+        for key in ("cal_en_max_v", "bias_ok_max_v", "iout_end", "iin_end"):
+            if key not in figures:
+                raise measure.MeasurementError(f"the transient did not report {key}")
+        print(figure_line("bias_ok_rose", measure.logic_high(figures["bias_ok_max_v"], vddd)))
+        print(figure_line("cal_en_rose", measure.logic_high(figures["cal_en_max_v"], vddd)))
+        print(figure_line("dc_gain", figures["iout_end"] / figures["iin_end"]))
     elif mode == "drift":
         header = header_at(env["SIGNOFF_HEADER"], 27)
         code, figures, _ = calibrate(env, folder, header, input_level(env, folder, header))
@@ -373,7 +391,7 @@ def main(mode):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: cal.py cal|slow|drift|system")
+        sys.exit("usage: cal.py cal|slow|dropout|drift|system")
     try:
         main(sys.argv[1])
     except (measure.MeasurementError, OSError) as error:

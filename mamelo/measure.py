@@ -460,3 +460,10 @@ def largest(values):
         if entry[1] > best[1]:
             best = entry
     return best
+
+
+def logic_high(level, supply):
+    """1 when a logic output sits above half its supply, else 0."""
+    level = _scalar("logic level", level)
+    supply = _scalar("logic supply", supply, positive=True)
+    return int(level > supply / 2)

@@ -11,6 +11,7 @@ from mamelo.measure import (
     gain_db_at,
     integrated_noise,
     largest,
+    logic_high,
     overshoot_pct,
     settle_time,
     snr_db,
@@ -459,3 +460,17 @@ def test_tone_amplitudes_refuse_a_short_record():
     t = uneven_time(3e-6, 2001, seed=7)
     with pytest.raises(MeasurementError, match="runs past"):
         tone_amplitudes(t, np.sin(2 * np.pi * 1e6 * t), [1e6], 1e-6, 4e-6)
+
+
+def test_logic_high_at_half_supply():
+    assert logic_high(0.72, 1.2) == 1
+    assert logic_high(0.48, 1.2) == 0
+    # the threshold follows the supply, so 0.65 V is high at 1.08 V and low at 1.32 V
+    assert logic_high(0.65, 1.08) == 1
+    assert logic_high(0.65, 1.32) == 0
+
+
+@pytest.mark.parametrize("level, supply", [(float("nan"), 1.2), ("1.2", 1.2), (0.6, 0.0), (0.6, -1.2)])
+def test_logic_high_rejects(level, supply):
+    with pytest.raises(MeasurementError):
+        logic_high(level, supply)
