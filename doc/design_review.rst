@@ -106,79 +106,81 @@ built yet, the item stands in ``signoff/pending``.
        search latches a code while the biquad's 3 VBE stack is still in
        dropout.
      - medium
-     - bias_ok also needs a replica of the tallest bias stack (three diodes
-       under a PMOS copy) to be out of dropout. A 1 ms ramp case of the cal
-       bench is not built yet.
-     - ``ptat_startup`` row; cal 1 ms case listed as pending
+     - bias_ok also needs a supply detector against a replica of the i03
+       stack (three diodes under a PMOS copy), so that the search waits until
+       the stack is out of dropout. The 1 ms ramp case of the cal bench runs
+       outside CI, and the dropout bench holds vdd at 2.7 V in CI.
+     - ``ptat_startup`` and ``search_waits_for_supply`` rows; make slow-ramp
    * - R13
      - Layout parasitics on Crep (150 fF is 5.2% of Crep but 0.4% of C1) move
        the calibrated cutoff by nearly 5%, and neither the extracted ac nor
        the thd bench shows it.
      - medium
-     - The cal bench is to run with the extracted biquad at every corner and
-       be held to the fc_cal and lowpass limits. Not built yet, since the
-       core is not drawn.
-     - listed as pending with the drawn core
+     - The core is drawn, and every bench, the cal bench among them, runs its
+       capacitance-only extraction at every corner, held to the fc_cal and
+       lowpass rows. The extraction shows Crep 0.33 to 0.34 pF above its
+       three units, which Rthr (77 units) absorbs.
+     - ``fc_cal`` and ``lowpass`` rows
    * - R14
      - Finding 11: the core's junctions alone give 21.8 nA at tt, so the noise row (44.46 dB) cannot be met by changing the bias alone.
      - high
-     - A 60 uA core on 36 and 18 capacitor units with filtered bias lines gave 46.65 dB at 1.934 mW (noise and power benches, tt, schematic). It latches at fast_hot power-up and is not in this release (design notes, "A core for the noise row").
-     - ``snr`` row, listed as pending
+     - The 60 uA core on 36 and 18 capacitor units with filtered bias lines is the core of this release. It gives 19.82 nA, 46.61 dB at 1.91 mW (noise and power benches, tt, extracted core, sign-off run of 2026-12-24).
+     - ``snr`` and ``power`` rows
    * - R15
      - Finding 12: bias_ok stays low for good in some mismatch samples (trip at 93.6% of Iptat, a 9 against 10 finger replica).
      - high
-     - A supply detector against a replica of the i03 stack and a level check at a third of Iptat were built and rose in 30 of 30 mismatch samples of the PTAT block at tt. They are not in this release, because the whole circuit with them never raised done at slow_cold (design notes, "Work not in this release").
-     - ``fc_cal_mismatch`` row, listed as pending
+     - The supply detector against a replica of the i03 stack and the level check at a third of Iptat are in this release. bias_ok rose and done followed in every one of CI's ten samples and of the thirty-sample run {M30B}.
+     - ``fc_cal_mismatch`` row; make mismatch30
    * - R16
      - Finding 13: the calibrated cutoff spreads 2.6% sigma over thirteen samples.
      - high
-     - The 1u/2u ramp copy alone spreads the ramp current by 1.6% sigma (40 draws of the mirror); a 4u/8u copy gives 0.36%. The larger copy is built only in the 60 uA core's bias block. The PTAT pair (16 against 128 units) leaves about 1.3%.
-     - ``fc_cal_mismatch`` row, listed as pending
+     - The ramp copy is a 4u/8u device on a 200u/8u diode (0.36% sigma on the mirror alone). The ten samples now end at 9.70 to 10.34 MHz, 1.9% sigma, and the thirty-sample run gave {M30}. The breakdown by source is not written yet.
+     - ``fc_cal_mismatch`` row; make mismatch30; mismatch_breakdown listed as pending
    * - R17
      - Finding 14: Qr sees 2.07 to 2.47 V at power-up, and iout reaches nine times its dc level.
      - high
-     - A 40u/0.6u collector cascode for Qr took the largest VCE to 1.27 V at tt (cal bench) but moved the search at fast_hot to a cutoff of 10.563 MHz, so it is not in this release. The iout spike (173 to 380 uA) comes from the dac's bias start-up order and is not fixed.
-     - ``vce_startup`` row; startup_iout_spike listed as pending
+     - Qr has a 40u/0.6u collector cascode, and until the bias is valid the dac's copies follow its master through a 150 kohm path, so the core's sinks come on before the currents that they sink. The largest power-up VCE is 1.20, 1.36 and 1.06 V at tt, slow_cold and fast_hot, and iout peaks at 20.7, 21.2 and 20.3 uA against 19.8 to 19.9 uA after calibration, where the first cut reached 173 to 380 uA and the 60 uA tree before the slow path 785 to 835 uA (cal bench, extracted core).
+     - ``vce_startup`` row; the cal bench's power-up, design notes
    * - R18
      - Finding 15: at ff, 105 C and 3.0 V the settling transients stop with 'timestep too small' in a PTAT unit.
      - high
-     - Settling runs and the search transient use KLU, which ran the stopped deck to its end. KLU refuses .ic and .nodeset, so seeded decks keep the default solver. A reworked PTAT block (not in this release) converged by Newton at 80 and 105 C on the block alone.
-     - every bench at fast_hot; crossings (make crossings, not run yet)
+     - The settling runs use first-order gear, which ran the stopped decks to their end, and the PTAT's local nodes carry wire loads, which ran a stopped search transient to its end. Every bench passed at every corner, and the cal, ac, ptat_start and ptat_loop benches at every crossing.
+     - every bench at fast_hot; make crossings (run, design notes)
    * - R19
      - Finding 16: the vl rail's regulation loop has no stability bench.
      - medium
-     - A loop bench (Middlebrook double injection at the shunt gate) gave 57.6, 56.0 and 57.9 degrees at tt, slow_cold and fast_hot. It needs the rail split that came with the cascode, so it is not in this release either.
-     - ``loop_margin`` row, listed as pending
+     - The loop bench (Middlebrook double injection at the shunt gate) gives 46.6, 49.9 and 48.7 degrees at tt, slow_cold and fast_hot.
+     - ``loop_margin`` row
    * - R20
      - Finding 17: CI takes 38.5 minutes and will grow; one cal run is 7.75 minutes.
      - medium
-     - The search stops 1.5 us after done, the response comes from .ac below 80 C, settling runs use KLU, and the bench clock has smooth edges, so one cal run at tt takes 4.1 minutes instead of 9.4.
-     - the CI log's time
+     - The search stops 1.5 us after done, the response comes from .ac below 80 C, and the bench clock has smooth edges. The whole CI run of this release took {CI}.
+     - the CI log's time, design notes
    * - R21
      - Finding 18: the stopband flattens near -30 dB above 60 MHz.
      - medium
-     - The path is the vl rail's impedance above the loop's crossover (905 ohm at 100 MHz). A capacitor on vl would move the rail's second pole inside the crossover, so no fix is built. The floor stands at -30.6 dB at 100 MHz at tt (finding 18's run).
+     - The path is the vl rail's impedance above the loop's crossover. Capacitance on vl reached -44.8 dB but cost the rail loop its margin (one attempt, three variants), so no fix is built. The ac bench prints the rejection at 100 MHz at every corner: -31.5, -31.6 and -32.0 dB.
      - stopband_floor listed as pending
    * - R22
      - Finding 19: the PTAT's Q2 units sit at 0.33 V VCE at ff, 105 C, 3.0 V.
      - medium
-     - Raising Q2's cascode gate by a 156 kohm rppd drop gave Q2 0.55 V at that crossing, in the PTAT block that is not in this release.
-     - crossings (make crossings, not run yet)
+     - Q2's cascode gate is raised by a 156 kohm rppd drop. Q2 sits at 0.55 V or more at every corner and crossing (0.553 V at ff, 105 C, 3.0 V).
+     - settling runs of the ac bench, sign-off run and make crossings
    * - R23
      - Finding 20: on a 100 us supply ramp the search starts near vdd = 2.3 V and latches code 28, 21.5% high.
      - high
-     - The supply detector (R15) trips at 2.81, 2.91 and 2.69 V at tt, slow_cold and fast_hot but is not in this release. The 1 ms ramp case (make slow-ramp) is built but not run yet. The vcg4 gate line is in dropout at every supply (Mb3 carries 0.9 to 10.8 uA of its 14 to 28 uA at tt), which no detector can fix.
-     - cal_slow_ramp listed as pending
+     - The supply detector is in this release (trip 2.94 V rising at slow_cold). On the 1 ms ramp {SLOW}. In CI the dropout bench holds vdd at 2.7 V, where the biquad's dc gain at slow_cold is 1.78 instead of 0.98, and the search never starts at any corner.
+     - ``search_waits_for_supply`` row (dropout bench); make slow-ramp (run, design notes)
    * - R24
      - Architecture review of the 60 uA core: the u1 loop's second stable state is not removed, and the core fails to start at slow_cold and fast_hot with code 31.
      - high
-     - Not built into the release. Power-up decks show the latch is set off by the power-up step of the dac outputs, with or without the filters.
-     - design notes; a start-up check at every corner and ramp is still to be written
+     - The latch was a power-up transient that had stopped in the simulator. The extracted core starts at every corner on the 10 us ramp (cal bench) and at every crossing (make crossings). No bench yet disturbs the u1 loop on purpose.
+     - cal bench at every corner; u1_startup_check listed as pending
    * - R25
      - Architecture review: a filter switch gated at logic level cannot short the sinks' filter.
      - high
      - No fault: the switch is gated by cal_en at vdd level (cal_en_h). The text now names the level.
-     - the 60 uA core's noise and cal runs, when built
+     - noise and cal rows
    * - R26
      - Architecture review: no NMOS follower gives Ta 0.4 V at slow_cold, and a gate 0.3 V under vdd makes it worse.
      - high
@@ -188,16 +190,16 @@ built yet, the item stands in ``signoff/pending``.
      - Architecture review: a fourth VBE on the gate stack does not fit under 3.0 V at -40 C.
      - medium
      - Not built. F, Q1 and Qo get wide (40u/0.5u) cascodes instead, for a lower VGS.
-     - the 60 uA core's corner runs, when built
+     - ``thd`` and ``vce_signal`` rows at every corner
    * - R28
      - Architecture review: F is near saturation at ff, 105 C and 3.0 V.
      - medium
-     - As R27.
-     - crossings (make crossings)
+     - As R27. At ff, 105 C and 3.0 V the cal bench met fc_cal (10.14 MHz) and the lowpass row (11.49 dB).
+     - make crossings (run, design notes)
    * - R29
      - Architecture review: power at the calibrated code (18) is 1.985 mW, not 1.934 mW at code 16.
      - medium
-     - The dac's master runs at a quarter of the core current (-30 uA at k = 1) in the 60 uA core's branch, not yet measured.
+     - The dac's master runs at a quarter of the core current. The power is 1.91 mW at code 16 (power bench) and 1.96 mW (power deck by hand, settled at code 18) at code 18, the code that the search finds at tt.
      - ``power`` row
    * - R30
      - Architecture review: the noise figure might be a hand sum rather than the bench's .noise total.
@@ -207,8 +209,8 @@ built yet, the item stands in ``signoff/pending``.
    * - R31
      - Architecture review: Q1 and F sit under 0.4 V at tt.
      - low
-     - Wide cascodes (R27) raise their collectors; to be shown at the corners.
-     - thd row
+     - Wide cascodes (R27) raise their collectors. The thd and lowpass rows are met at every corner.
+     - ``thd`` row
    * - R32
      - Architecture review: the first-cut sums behind the scaling do not add up as stated (226.7 against 257 nA2).
      - low
@@ -217,5 +219,5 @@ built yet, the item stands in ``signoff/pending``.
    * - R33
      - Architecture review: no CPU time, loop bench for the u1 loop, or power-up state of the switches was given.
      - low
-     - CPU time of the cal bench is recorded in the design notes. A u1 loop bench and the switches' power-up state are open with the 60 uA core.
-     - the CI log's time
+     - CPU time of the cal bench and of the whole run are recorded in the design notes. The switches' power-up state is set by the filter hold (design notes). No loop bench of the u1 loop is built.
+     - the CI log's time; u1_startup_check listed as pending

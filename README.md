@@ -34,49 +34,57 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the
-bench named beside it, in one whole sign-off run (`signoff run
-signoff/mamelo.toml`, as CI calls it, on a clean clone, 2026-12-23) of the
-first cut. This release changes the benches and adds a few wire estimates, not
-the circuits; its own cal sims (`signoff sim`, schematic, 2026-12-23) gave code
-17 and 10.03 MHz at tt, code 26 and 9.84 MHz at slow_cold, and code 9 and
-10.48 MHz at fast_hot, and its whole CI run is recorded in the design notes' run
-times once made. Limits
-are the specification's. The calibrated cutoff is measured at -3 dB from an .ac
-run of the calibrated circuit, and at 80 C and above, where ngspice finds no
-operating point, from its response to a multi-tone transient (a 0.5 MHz
-reference and tones every 0.5 MHz from 5 to 30 MHz).
+The biquad core is drawn (`make layout`, a klayout.db script in layout/) and
+extracted with capacitance only (`make extract`), and every bench below
+simulates that extraction with the other blocks as schematics carrying
+estimated wire loads. The figures come from one whole sign-off run of this
+release (`signoff run signoff/mamelo.toml`, as CI calls it, 2026-12-24), the
+step figure at fast_hot from the same step deck run by hand, as that bench
+passed its time limit in the run. The calibrated cutoff is measured at -3 dB
+from an .ac run of the calibrated circuit, and at 80 C and above, where ngspice
+finds no operating point, from its response to a multi-tone transient (a
+0.5 MHz reference and tones every 0.5 MHz from 5 to 30 MHz). Limits are the
+specification's.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| Calibrated cutoff (fc_cal) | 9.5 to 10.5 MHz | 10.01 (tt, code 17), 9.83 (slow_cold, code 26), 10.22 (fast_hot, code 8) MHz | tt, slow_cold, fast_hot | cal bench, sign-off run |
-| Calibrated cutoff, 10 mismatch seeds | 9.5 to 10.5 MHz | 8 of 10 met, 9.64 to 10.26; seed 1 at 9.485, seed 5 never done (listed) | tt | cal bench, sign-off run |
-| Cutoff with the 27 C code held | 9.4 to 10.6 MHz | 10.20 (-40 C), 10.01 (27 C), 9.99 (105 C) MHz, code 17 | tt, -40 to 105 C | drift bench, sign-off run |
-| Calibration time | 40 us | 28.1 (tt), 29.0 (slow_cold), 27.4 (fast_hot) us | all | cal bench, sign-off run |
-| Untrimmed passband gain | -0.5 to 0.5 dB | -0.01 (tt), +0.12 (slow_cold), -0.05 (fast_hot) dB | all | ac bench, sign-off run |
-| Attenuation at 2 fc | 11.0 to 13.4 dB | 12.25 (tt), 12.47 (slow_cold), 12.32 (fast_hot) dB | all | cal bench, sign-off run |
-| 30 MHz tone below 1 MHz tone | 17.1 to 21.1 dB | 19.30 dB, code 17 | tt | system bench, sign-off run |
-| THD at 1 MHz, m = 30%, codes 0, 16, 31 | -40 dBc | worst -55.0 dBc (fast_hot, code 16), all nine runs met | all | thd bench, sign-off run |
-| SNR, 1 kHz to 10 MHz | 46 dB | 44.46 dB, missed (listed) | tt | noise bench, sign-off run |
-| Supply power | 2.0 mW | 1.63 mW | tt | power bench, sign-off run |
-| Step overshoot | 10% | 4.72% (tt), 5.44% (slow_cold), 4.99% (fast_hot) | all | step bench, sign-off run |
-| Largest VCE, signal | 1.5 V | worst 1.17 V (slow_cold, code 31) | all | thd bench, sign-off run |
-| Largest VCE, power-up | 1.5 V | 2.07 (tt), 2.47 (slow_cold), 1.95 (fast_hot) V, missed (listed) | all | cal bench, sign-off run |
-| PTAT settle | 11 us | 8.23 (tt), 9.06 (slow_cold), 7.53 (fast_hot) us | all | ptat_start bench, sign-off run |
-| PTAT loop peak gain | -6 dB | -9.35 (tt), -9.96 (slow_cold), -9.83 (fast_hot) dB | all | ptat_loop bench, sign-off run |
+| Row | Limit | Figure | Corner | Bench | Core |
+|---|---|---|---|---|---|
+| Calibrated cutoff (fc_cal) | 9.5 to 10.5 MHz | 9.97 (tt, code 18), 10.15 (slow_cold, code 28), 10.13 (fast_hot, code 9) MHz | tt, slow_cold, fast_hot | cal | extracted |
+| Calibrated cutoff, 10 mismatch seeds | 9.5 to 10.5 MHz | 9.70 to 10.34 MHz, 10 of 10 met, 1.9% sigma | tt | cal | extracted |
+| Cutoff with the 27 C code held | 9.4 to 10.6 MHz | 10.56 (-40 C), 9.97 (27 C), 9.85 (105 C) MHz, code 18 | tt, -40 to 105 C | drift | extracted |
+| Calibration time | 40 us | 29.18 (tt), 30.33 (slow_cold), 28.23 (fast_hot) us | all | cal | extracted |
+| Untrimmed passband gain | -0.5 to 0.5 dB | -0.18 (tt), -0.15 (slow_cold), -0.17 (fast_hot) dB | all | ac | extracted |
+| Attenuation at 2 fc | 11.0 to 13.4 dB | 11.48 (tt), 11.14 (slow_cold), 11.50 (fast_hot) dB | all | cal | extracted |
+| 30 MHz tone below 1 MHz tone | 17.1 to 21.1 dB | 17.78 dB, code 18 | tt | system | extracted |
+| THD at 1 MHz, m = 30%, codes 0, 16, 31 | -40 dBc | worst -54.8 dBc (fast_hot, code 16), all nine runs met | all | thd | extracted |
+| SNR, 1 kHz to 10 MHz | 46 dB | 46.61 dB (19.82 nA) | tt | noise | extracted |
+| Supply power | 2.0 mW | 1.91 mW at code 16 | tt | power | extracted |
+| Step overshoot | 10% | 3.52% (tt), 3.49% (slow_cold), 3.53% (fast_hot) | all | step | extracted |
+| Largest VCE, signal | 1.5 V | worst 0.87 V (slow_cold) | all | thd | extracted |
+| Largest VCE, power-up | 1.5 V | 1.20 (tt), 1.36 (slow_cold), 1.06 (fast_hot) V | all | cal | extracted |
+| vl rail loop phase margin | 45 deg | 46.6 (tt), 49.9 (slow_cold), 48.7 (fast_hot) deg | all | loops | extracted |
+| PTAT settle | 11 us | 6.32 (tt), 8.18 (slow_cold), 6.15 (fast_hot) us | all | ptat_start | none (PTAT and dac only) |
+| PTAT loop peak gain | -6 dB | -12.0 (tt), -20.4 (slow_cold), -10.8 (fast_hot) dB | all | ptat_loop | none (PTAT only) |
+| Core passband gain, ideal bias | -0.5 to 0.5 dB | -0.03 to -0.11 dB | all | core_ac (signoff/biquad_core.toml) | extracted |
 
-`doc/response.png` is the calibrated response from the cal bench's tone run at tt
-(schematic), written by `make run` through `mamelo/plot.py`.
+The ac bench also prints the rejection at 100 MHz, which no row holds: -31.5
+(tt), -31.6 (slow_cold) and -32.0 dB (fast_hot). The response flattens there
+instead of falling at 40 dB per decade (design notes, "Stopband floor").
+
+The drawn core takes 392.1 by 374.7 um (146,920 um2), with zero DRC errors in
+the kit's KLayout deck and an LVS match (`signoff run signoff/biquad_core.toml`).
+`doc/core_layout.png` shows it, and `doc/response.png` is the calibrated
+response from the cal bench's .ac run at tt of the same sign-off run, plotted by
+`mamelo/plot.py`.
 
 Rows that are not met, and parts not built yet (the model, the logic's own
-bench and flow, the planted faults and the drawn core), are listed with their
-reasons in `signoff/pending`, which every run prints.
+bench and flow, and their planted faults), are listed with their reasons in
+`signoff/pending`, which every run prints.
 
 ## Setting up and running
 
 The machine needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys,
-Python 3.11 with pip, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff`
-command, the project's sign-off tool. Python packages come from PyPI through the
+Magic and KLayout (with its Python module), Python 3.11 with pip, the IHP SG13G2
+PDK under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Python packages come from PyPI through the
 commands below.
 
 The main job runs the whole circuit at tt from power-up through calibration,
@@ -85,8 +93,9 @@ found and the cutoff and writing `doc/response.png`:
 
     make run
 
-The tests, which `.ci/run` calls, build the co-simulation library, run pytest,
-then the whole sign-off run:
+The tests, which `.ci/run` calls, build the co-simulation library, draw and
+extract the core, run pytest, then the drawn core's sign-off run and the whole
+circuit's:
 
     make test
 
@@ -106,6 +115,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | rtl/ | cal_sar, its d_cosim wrapper and the build of the co-simulation library |
 | benches/ | bench decks, the command benches (cal.py, run.py), the post script and outside_ci.toml for the make targets too long for CI |
 | mamelo/ | Python measurement code (numpy, scipy) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest, test inputs in tests/cases |
-| doc/ | design review table, design notes, the architecture of the 60 uA core (not in this release) |
+| signoff/ | the sign-off configurations (the whole circuit, and the drawn core alone), the locked limits and the pending list |
+| tests/ | pytest, test inputs in tests/cases, the planted faults' patches in tests/faults |
+| layout/ | the drawn core (biquad_core.py), its plot, and the netlist fix-up after extraction (selft_off.py) |
+| doc/ | design review table, design notes, the architecture of the 60 uA core, the layout and response plots |

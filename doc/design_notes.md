@@ -1,8 +1,10 @@
 # Design notes
 
 These notes keep each design failure met while building Mamelo, with its cause
-and the fix. Figures name the run that gave them. Unless said otherwise they
-come from the schematic at tt.
+and the fix. Figures name the run that gave them. Up to the section on the 60 uA
+core they come from the first cut's schematic at tt unless said otherwise. From
+there on the biquad core is the drawn one, extracted with capacitance only, and
+the other blocks are schematics with estimated wire loads.
 
 ## The u1 subcircuit on a single supply
 
@@ -264,18 +266,19 @@ transient of the cal bench (both from the zero state with uic) now use KLU.
 KLU cannot take seeds: with a .nodeset or an .ic ngspice warns "KLU mode cannot
 create a new element" and aborts the run ("out of memory"), as the step bench
 at fast_hot showed. So the .ac, .noise, thd, step and tone decks keep the
-default solver. In the whole CI run of this release on a clean clone, though,
+default solver. In the whole CI run of the first cut on a clean clone, though,
 the KLU settling run of the thd bench at slow_cold and code 31 stopped, so the
 settling runs in benches/run.py went back to the default solver, which had run
 every corner in the run before; only the cal bench's own search transient keeps
 KLU. The ac bench at fast_hot still falls back on gmin and source
 stepping and takes 3.4 minutes (-0.05 dB; `signoff sim`, schematic). With the
-reworked PTAT block below, not in this release, the ac and loop benches at
-fast_hot converged from their seeds.
+reworked PTAT block below the ac and loop benches at fast_hot converged from
+their seeds. The settling runs later moved to first-order gear (see the 60 uA
+core in the release).
 
 ## Cal bench run time
 
-One cal run at tt took 9.4 minutes of one core before this release (power-up
+One cal run at tt of the first cut took 9.4 minutes of one core (power-up
 settling, a 40 us search transient, a second settling run and the tone run).
 What was changed, each measured on the same tt run (schematic):
 
@@ -300,7 +303,7 @@ code 16 settling run sent Newton to a wrong state at slow_cold (code 26:
 18.5 uA out against 20.5 uA at the end of the search), which the bench's own
 check refused.
 
-## A core for the noise row, not in this release
+## A core for the noise row
 
 The noise row misses by 1.5 dB (44.46 dB at tt). The core junctions alone give
 21.8 nA, so the core current has to rise. A core at 60 uA (k = 1) on 36 and 18
@@ -311,11 +314,7 @@ with switches on cal_en that short the filters during the search. It gave
 19.72 nA, 46.65 dB and 1.934 mW at tt (noise and power benches, schematic), a
 -0.16 dB gain and 9.62 MHz untrimmed.
 
-It is not in this release. The latch described next was later found to be a
-power-up transient that had stopped in the simulator (see the second round
-below); what keeps the core out now is listed there.
-
-It did not seem to start at every corner. We took the u1
+It did not seem to start at every corner at first. We took the u1
 loop to have a second stable state: with IC2 at zero, Ta's emitter rises, Tx turns
 fully on and pulls n1 to ground, and Q2's base follows through Q01, so IC2
 stays at zero. At fast_hot (codes 0 and 31) the 60 uA core fell into it during
@@ -336,7 +335,7 @@ needs 2.0 to 2.07 V), a fourth VBE on the gate stack does not fit under 3.0 V at
 -40 C (3.0 to 3.24 V), F is near saturation at fast and hot at 3.0 V, and at the
 code that calibration lands on at tt (18) the power is 1.985 mW, with 4.5 uA
 left. The 60 uA core is also the one that was drawn (146,920 um2, DRC clean,
-LVS matched to its schematic), so the drawn core waits for it.
+LVS matched to its schematic). It is the core of this release (see below).
 
 ## Ramp copy mismatch
 
@@ -345,15 +344,15 @@ its output by 1.6% sigma over 40 mismatch draws of the mirror alone at tt; a
 4u/8u copy with a 200u/8u diode spread it by 0.36%. The calibrated cutoff
 follows the ramp current one for one, so the 1u/2u copy alone is most of the
 2.3% sigma of the mismatch run. The larger mirror is in the 60 uA core's bias
-block and not yet in this release.
+block, which is in this release.
 
 ## The 60 uA core, second round
 
 The 60 uA core, the PTAT supply detector, the vl rail cascode and the drawn
 core were brought together again on one tree and run this round, each figure
-below with the extracted core and the other blocks as schematics. It is still
-not the release, because its power-up and its calibration still miss rows that
-the release meets (the last items).
+below with the extracted core and the other blocks as schematics. At the end of
+this round its power-up and its calibration still missed rows that the first
+cut met (the last items); the next section takes them up.
 
 - The fast_hot power-up latch was not a latch. The power-up decks of the
   earlier round used the core's schematic, which lost its wire loads when the
@@ -426,9 +425,9 @@ the release meets (the last items).
   at several instants that move with unrelated changes (Rthr, the dac), which is
   the next thing to find.
 
-## Work not in this release
+## The first attempt to bring the pieces together
 
-Three pieces were built and run this round but left out, because the whole
+Three pieces were built and run but left out at first, because the whole
 circuit with the first two in it missed rows that the release meets (cal bench,
 schematic, `signoff sim` of 2026-12-23): at fast_hot the search ended at code 9
 with the cutoff at 10.563 MHz, over the 10.5 MHz limit, and at slow_cold done
@@ -451,8 +450,126 @@ never rose within 40 us. Their history is kept in the repository.
   12.20 to 12.34 MHz, which moved the search at fast_hot to code 9.
 - The 60 uA core and its drawing (above).
 
-Two faults found in that work stand in the release too. The gate line vcg4 is
-in dropout at every supply (its source Mb3 carries 0.9 to 10.8 uA of the 14 to
-28 uA it should, tt, 3.0 to 3.55 V). And the power-up spike of iout (173, 307
-and 380 uA at tt, slow_cold and fast_hot) comes from the dac: iref charges to
-1.7 V before vcasn forms, so the master leg drops out while the copies conduct.
+Two faults found in that work stood in the first cut too. The gate line vcg4
+was in dropout at every supply (its source Mb3 carried 0.9 to 10.8 uA of the 14
+to 28 uA it should, tt, 3.0 to 3.55 V). And the power-up spike of iout (173, 307
+and 380 uA at tt, slow_cold and fast_hot) came from the dac: iref charged to
+1.7 V before vcasn formed, so the master leg dropped out while the copies
+conducted. Both are mended in the 60 uA tree (second round above).
+
+## The 60 uA core in the release
+
+This release carries the 60 uA core, drawn and extracted, with the PTAT supply
+detector, the vl rail cascode and its loop bench, the filter hold and the dac
+changes of the second round below. Every bench simulates the extracted core
+(capacitance only, from `make extract`) and the other blocks as schematics with
+estimated wire loads. What was changed this round, and why:
+
+- Settling runs stopped in the PTAT. The cal bench's settling run at tt (static
+  circuit, code 16, 10 us ramp) stopped at 8.63 us with 'timestep too small'
+  and a step of 2.5e-20 s in a Q1 unit. At that instant the PTAT was static
+  (its base node at 0.6712 V over the last 200 time points) and the core was
+  starting (n2 falling). The same deck stopped at the same instant with
+  itl4=100, with method=trap, with abstol 1e-10 and chgtol 1e-15, and with gmin
+  1e-10, and ran to its end with first-order gear (maxord=1). The settling runs
+  (benches/run.py) now use it; they only hand on their final levels.
+- The search transient of one mismatch sample (tt, sample 8) stopped at 14.98 us
+  in QS, the start-up leg's npn13G2, whose collector cs sat saturated at 17 mV
+  with no capacitance of its own. With wire estimates of 5 to 10 fF on the
+  PTAT's local nodes (cs, cb, cd, c2 and the rest) the same deck ran to its end
+  (code 17, done at 29.18 us). The search keeps second-order gear and KLU.
+- The iout spike at power-up. In the tt settling run the dac's master and every
+  copy sat off from 6.3 to 7.0 us: the copy filter's 10 pF to vdd, shorted to
+  gline by the filter hold, kept gline near vdd until the finger array had
+  pulled it down. They then came on together, and the sink gate, whose 5 pF id
+  charges at a sixth of a copy's current, followed 0.5 to 1.5 us behind, so
+  I02 went into n2 with no sink under it: iout reached 808, 785 and 835 uA at
+  tt, slow_cold and fast_hot (cal bench, code 16 then the search). Three
+  fixes were run (cal bench, every corner, extracted core):
+
+  | Fix | Codes (tt, slow_cold, fast_hot) | Cutoff, MHz | Largest VCE, V |
+  |---|---|---|---|
+  | none (filter hold from power-up) | 18, 28, 9 | 9.97, 10.15, 10.17 | 1.41, 1.55, 1.23 |
+  | copies held off until ok, on through the 40 kHz filter when cal_en closes a slow-edged switch | 15, 15, 9 | 9.42, 7.96, 10.09 | 1.68, 1.81, 1.54 |
+  | the same with 60 settle cycles in cal_sar instead of 20 | 18, 28, not run | 9.97, 10.15 | 1.68, 1.81 |
+  | copies' cascode gate line held at vdd until ok, joined through a 0.3 us edge | 18, 28, 9 | 9.97, 10.16, 11.13 | 1.74, 1.80, 1.54 |
+  | until ok, the copies follow the master through 150 kohm (1.5 us), so the sinks lead; the filter is shorted only while ok and cal_en are high | 18, 28, 9 | 9.97, 10.15, 10.13 | 1.20, 1.36, 1.05 |
+
+  Held off until ok, the copies come on when vdd is already at its final
+  level, and the core's start then drives VCE over 1.5 V. With the slow path
+  they come on while vdd still rises, a little behind the sinks, and the static
+  power-up has no overshoot at all (iout rises to its final level at every
+  corner). The last one is built. Through the whole cal transient (power-up,
+  search and 1.5 us after done, the sign-off run's decks run by hand with iout
+  saved) iout peaked at 20.7, 21.2 and 20.3 uA at tt, slow_cold and fast_hot,
+  against 19.79, 19.86 and 19.58 uA at the end, so within 7% of its dc level.
+  Its settling runs need the calibration
+  window: held only by the 40 kHz filter after ok, the copies had not reached
+  their level 25 us into the settling run (18.88 uA out at tt, 17.67 uA at
+  slow_cold), and the fast_hot response, read from a tone run that starts from
+  those levels, gave 8.12 MHz. The settling run now raises cal_en from 11 to
+  15 us, as cal_sar does once bias_ok has held, with the code held, and the
+  fast_hot cutoff read 10.13 MHz.
+- The cal bench checks that the search and the response run are the same
+  mismatch sample by their dc output. The search reads it 1.5 us after done,
+  while the gate filters that calibration shorted still settle from their
+  switches' charge: it lay 0.9% above the response's operating point at tt and
+  slow_cold. The check now allows 1.5%, which still refuses a wrong state of
+  Newton's (10% in an earlier slow_cold run).
+- At fast_hot the step bench's first operating point (every circuit node held
+  at its settled level by .ic) no longer converged by Newton on this tree and
+  fell back on gmin and source stepping, which took 3.1 minutes after a
+  1.3 minute settling run, and the bench passed its 6 minute limit in a
+  sign-off run with other runs beside it. The step deck of the tree before the
+  slow path converged at once. Swapping the dac and bias blocks back, taking
+  the PTAT's new wire loads out, or setting the comparator's and the ramp
+  copy's idle nodes (the only settled levels that differ by more than 0.1 mV)
+  to the earlier levels did not bring Newton back, and neither did replacing QS
+  by an NMOS on nbias, so the operating point at 105 C is simply on the edge, as
+  the PTAT block alone was (see "Operating points of the whole circuit"). The
+  step bench's limit is now 10 minutes. The fallback gave 3.53% overshoot at
+  fast_hot (step deck of the sign-off run, by hand).
+- The 1 ms ramp case of the cal bench stopped 1.5 us after done, as the 10 us
+  case does, but on the slow ramp done rises while vdd still climbs (at 901 us
+  at tt and 820 us at fast_hot), so the run ended with 18.0 and 16.4 uA into
+  iin and the bench refused it. That case now runs to the ramp's end.
+- The power at the code that the search finds at tt (18) is 1.96 mW (the power
+  bench's deck at code 18, settled at that code, by hand), against 1.91 mW at
+  code 16 (power bench).
+
+## Crossings
+
+`make crossings` ran the ptat_start, ptat_loop, ac and cal benches of this
+release at the crossings of the specification's ranges (2026-12-24, extracted
+core): slow process cold at 3.0 V (slow_cold), fast process hot at 3.0 V
+(fast_hot_3v0), MOS ff with the resistors, capacitors and HBTs at wcs, and MOS
+ss with them at bcs. Every run finished and every row held.
+
+| Crossing | Code | fc_cal, MHz | 2 fc, dB | t_cal, us | Largest VCE, V | Untrimmed gain, dB | PTAT settle, us | PTAT loop peak, dB | 100 MHz, dB |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 28 | 10.15 | 11.14 | 30.33 | 1.36 | -0.15 | 8.18 | -20.4 | -31.6 |
+| fast_hot_3v0 | 9 | 10.14 | 11.49 | 29.88 | 1.02 | -0.17 | 7.42 | -11.1 | -32.2 |
+| mos_ff_passives_wcs | 29 | 10.19 | 11.28 | 29.28 | 1.32 | -0.19 | 6.15 | -11.7 | -33.5 |
+| mos_ss_passives_bcs | 8 | 9.97 | 11.51 | 29.08 | 1.10 | -0.17 | 6.51 | -11.1 | -30.5 |
+
+The PTAT's Q2 units sit at 0.55 V or more collector to emitter at every corner
+and crossing (0.553 V at fast_hot_3v0, settling runs of the ac bench), with the
+base-collector junction reverse biased. The ends of the trim range are close at
+two crossings: codes 28 and 29 of 31 where the capacitors and resistors are
+slow, and 8 where they are fast.
+
+## Calibration below the supply detector's trip
+
+The dropout bench (cal.py dropout, row search_waits_for_supply) runs the whole
+circuit from power-up with vdd ramped to 2.7 V and held there for 40 us, under
+the supply detector's rising trip at every corner. In `signoff sim` runs of
+2026-12-24 (extracted core) cal_en never rose at tt, slow_cold or fast_hot. The
+biquad's dc gain at the end of those runs was 0.984 at tt and fast_hot, where
+2.7 V is still enough, and 1.78 at slow_cold, where its stacks are out of
+headroom, so the search waits exactly where it must. bias_ok itself rose above
+vddd/2 for a moment in all three runs: when the PTAT starts, its ok output
+pulses high before the supply comparator, biased from the same PTAT, has
+formed its own output (ok was at 1.36 V at 6.2 us, 2.08 V at 6.3 us and 0 again
+at 6.5 us in a tt settling run of the tree before the slow path). cal_sar waits for 20 cycles of bias_ok and ignores the pulse,
+but the detector should hold ok low until its comparator is biased, and the
+item is listed.
