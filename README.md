@@ -38,9 +38,11 @@ The biquad core is drawn (`make layout`, a klayout.db script in layout/) and
 extracted with capacitance only (`make extract`), and every bench below
 simulates that extraction with the other blocks as schematics carrying
 estimated wire loads. The figures come from one whole sign-off run of this
-release (`signoff run signoff/mamelo.toml`, as CI calls it, 2026-12-24), the
-step figure at fast_hot from the same step deck run by hand, as that bench
-passed its time limit in the run. The calibrated cutoff is measured at -3 dB
+release's circuit (`signoff run signoff/mamelo.toml`, as CI calls it,
+2026-12-24), made before the dropout bench was added, whose row comes from
+`signoff sim` runs of the same day. The step figure at fast_hot comes from the
+same run's step deck run by hand, as that bench passed its time limit with
+other runs beside it. The calibrated cutoff is measured at -3 dB
 from an .ac run of the calibrated circuit, and at 80 C and above, where ngspice
 finds no operating point, from its response to a multi-tone transient (a
 0.5 MHz reference and tones every 0.5 MHz from 5 to 30 MHz). Limits are the
@@ -64,6 +66,7 @@ specification's.
 | vl rail loop phase margin | 45 deg | 46.6 (tt), 49.9 (slow_cold), 48.7 (fast_hot) deg | all | loops | extracted |
 | PTAT settle | 11 us | 6.32 (tt), 8.18 (slow_cold), 6.15 (fast_hot) us | all | ptat_start | none (PTAT and dac only) |
 | PTAT loop peak gain | -6 dB | -12.0 (tt), -20.4 (slow_cold), -10.8 (fast_hot) dB | all | ptat_loop | none (PTAT only) |
+| Search with vdd held at 2.7 V (own row) | never | never started | all | dropout | extracted |
 | Core passband gain, ideal bias | -0.5 to 0.5 dB | -0.03 to -0.11 dB | all | core_ac (signoff/biquad_core.toml) | extracted |
 
 The ac bench also prints the rejection at 100 MHz, which no row holds: -31.5

@@ -461,7 +461,7 @@ conducted. Both are mended in the 60 uA tree (second round above).
 
 This release carries the 60 uA core, drawn and extracted, with the PTAT supply
 detector, the vl rail cascode and its loop bench, the filter hold and the dac
-changes of the second round below. Every bench simulates the extracted core
+changes of the second round above. Every bench simulates the extracted core
 (capacitance only, from `make extract`) and the other blocks as schematics with
 estimated wire loads. What was changed this round, and why:
 
@@ -484,7 +484,7 @@ estimated wire loads. What was changed this round, and why:
   pulled it down. They then came on together, and the sink gate, whose 5 pF id
   charges at a sixth of a copy's current, followed 0.5 to 1.5 us behind, so
   I02 went into n2 with no sink under it: iout reached 808, 785 and 835 uA at
-  tt, slow_cold and fast_hot (cal bench, code 16 then the search). Three
+  tt, slow_cold and fast_hot (cal bench, code 16 then the search). Four
   fixes were run (cal bench, every corner, extracted core):
 
   | Fix | Codes (tt, slow_cold, fast_hot) | Cutoff, MHz | Largest VCE, V |
@@ -573,3 +573,57 @@ formed its own output (ok was at 1.36 V at 6.2 us, 2.08 V at 6.3 us and 0 again
 at 6.5 us in a tt settling run of the tree before the slow path). cal_sar waits for 20 cycles of bias_ok and ignores the pulse,
 but the detector should hold ok low until its comparator is biased, and the
 item is listed.
+
+## Mismatch spread and its sources
+
+In the sign-off run of this release's circuit (before the start-up leg change
+below) CI's ten samples at tt calibrated to 10.07, 9.98, 10.02, 9.70, 10.24,
+9.74, 10.08, 10.34, 10.02 and 9.93 MHz (samples 1 to 10, codes 9 to 24), a
+1.95% sigma, and every sample met fc_cal_mismatch. `make mismatch30` on the
+same tree (seeds 70001 to 70030, 2026-12-24) gave 29 cutoffs from 9.66 to
+10.39 MHz, mean 10.04 MHz and 1.61% sigma. Sample 70005 stopped in QS with
+'timestep too small' at 18.6 us of its search, the second such stop (CI's
+sample 8 had stopped there at 15.0 us before the PTAT's wire loads). Two samples
+ended with 10.97 and 11.04 dB at twice the cutoff, against 11.0 dB for the
+lowpass row, which is held at the corners and not on samples.
+
+We split the spread by source with a proxy of the search: one static run per
+sample at code 16 gives the ramp's crossing time t16 and the untrimmed cutoff
+fc16 (.ac), and the calibrated cutoff is close to fc16 t16 / 3.2 us, since the
+search scales k until the crossing sits on count 64. On CI's ten samples the
+proxy's error against the cal bench was 0.22% rms (worst -0.48%), and its
+codes matched the bench's on the three runs where both were read. The
+mismatch libraries were then switched on one device family at a time (seeds
+1 to 8, capacitors 1 and 2), and the proxy's cutoff was split exactly into the
+threshold (vthr, ithr on Rthr), the core against the ramp copy and Crep, and the
+comparator.
+
+| Source | Samples | Sigma, % | Threshold | Core against ramp | Comparator |
+|---|---|---|---|---|---|
+| all mismatch | 10 | 1.86 | 1.28 | 1.09 | 0.27 |
+| HBT only | 8 | 1.77 | 1.31 | 1.55 | 0.03 |
+| MOS only | 8 | 1.62 | 0.96 | 0.56 | 0.33 |
+| resistors only | 8 | 0.24 | 0.28 | 0.05 | 0.00 |
+| capacitors only | 2 | 0.02 | 0.00 | 0.03 | 0.00 |
+| quantization of the search | 10 | 0.54 | | | |
+
+The families add in squares to 2.4% against 1.86% with all on, within the
+sampling error of eight samples (about 25% on a sigma). The largest terms:
+
+1. The PTAT pair's delta-VBE, about 1.3%. With the kit's 10% area sigma a unit,
+   16 against 128 units give 2.7% on the area ratio, 0.7 mV of delta-VBE and
+   1.3% on Iptat, which is the HBT runs' threshold term.
+2. The core's translinear junctions against the ramp copy, about 1.5%. The
+   junctions move the untrimmed cutoff by 12% sigma, and the ramp copy of IC1
+   tracks all but this.
+3. The PTAT's MOS mirror and the ithr copy, about 1.0%, not split between them.
+4. The MOS in the core and ramp path (the ramp copy mirror, the dac's copies and
+   the sinks), 0.56%, and the search's quantization, 0.54%.
+5. The comparator, 0.3% (its crossing-to-output time spreads by 9 ns around
+   11 ns), Rthr against Rptat 0.24%, and Crep against C1 and C2 0.02%.
+
+No fix was built for these terms, since the row now holds on every sample that
+finished. The next steps would be more units in the PTAT pair and in the core
+junctions, and longer devices in the PTAT mirror. Splits inside a family were
+not run, nor any corner but tt. The proxy and the family runs were scratch
+scripts and decks, not part of the repository.
