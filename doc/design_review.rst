@@ -129,17 +129,17 @@ built yet, the item stands in ``signoff/pending``.
    * - R15
      - Finding 12: bias_ok stays low for good in some mismatch samples (trip at 93.6% of Iptat, a 9 against 10 finger replica).
      - high
-     - The supply detector against a replica of the i03 stack and the level check at a third of Iptat are in this release. bias_ok rose and done followed in every one of CI's ten samples and of the thirty-sample run {M30B}.
+     - The supply detector against a replica of the i03 stack and the level check at a third of Iptat are in this release. bias_ok rose and done followed in every one of CI's ten samples and of the thirty-sample run (29 of 30 finished; sample 70005 stopped in the simulator, see the design notes).
      - ``fc_cal_mismatch`` row; make mismatch30
    * - R16
      - Finding 13: the calibrated cutoff spreads 2.6% sigma over thirteen samples.
      - high
-     - The ramp copy is a 4u/8u device on a 200u/8u diode (0.36% sigma on the mirror alone). The ten samples now end at 9.70 to 10.34 MHz, 1.9% sigma, and the thirty-sample run gave {M30}. The breakdown by source is not written yet.
-     - ``fc_cal_mismatch`` row; make mismatch30; mismatch_breakdown listed as pending
+     - The ramp copy is a 4u/8u device on a 200u/8u diode (0.36% sigma on the mirror alone). The ten samples now end at 9.70 to 10.34 MHz, 1.9% sigma, and the thirty-sample run gave 29 cutoffs from 9.66 to 10.39 MHz (1.61% sigma), one sample stopped by the simulator in QS, now replaced by an NMOS. The breakdown by source is in the design notes: the PTAT pair 1.3%, the core junctions against the ramp copy 1.5%, the PTAT mirror 1.0%.
+     - ``fc_cal_mismatch`` row; make mismatch30; design notes, "Mismatch spread and its sources"
    * - R17
      - Finding 14: Qr sees 2.07 to 2.47 V at power-up, and iout reaches nine times its dc level.
      - high
-     - Qr has a 40u/0.6u collector cascode, and until the bias is valid the dac's copies follow its master through a 150 kohm path, so the core's sinks come on before the currents that they sink. The largest power-up VCE is 1.20, 1.36 and 1.06 V at tt, slow_cold and fast_hot, and iout peaks at 20.7, 21.2 and 20.3 uA against 19.8 to 19.9 uA after calibration, where the first cut reached 173 to 380 uA and the 60 uA tree before the slow path 785 to 835 uA (cal bench, extracted core).
+     - Qr has a 40u/0.6u collector cascode, and until the bias is valid the dac's copies follow its master through a 150 kohm path, so the core's sinks come on before the currents that they sink. The largest power-up VCE is 1.20, 1.36 and 1.06 V at tt, slow_cold and fast_hot, and iout peaks at 20.7, 21.2 and 20.3 uA against 19.8 to 19.9 uA after calibration, where the first cut reached 173 to 380 uA and the 60 uA tree before the slow path 785 to 835 uA (cal bench, extracted core, 10 us ramp). On the 1 ms ramp iout still reaches 302 uA at tt while i03 is short of headroom (startup_iout_slow_ramp, listed).
      - ``vce_startup`` row; the cal bench's power-up, design notes
    * - R18
      - Finding 15: at ff, 105 C and 3.0 V the settling transients stop with 'timestep too small' in a PTAT unit.
@@ -154,7 +154,7 @@ built yet, the item stands in ``signoff/pending``.
    * - R20
      - Finding 17: CI takes 38.5 minutes and will grow; one cal run is 7.75 minutes.
      - medium
-     - The search stops 1.5 us after done, the response comes from .ac below 80 C, and the bench clock has smooth edges. The whole CI run of this release took {CI}.
+     - The search stops 1.5 us after done, the response comes from .ac below 80 C, and the bench clock has smooth edges. The whole CI run's time is recorded in the design notes ("Run times of this release").
      - the CI log's time, design notes
    * - R21
      - Finding 18: the stopband flattens near -30 dB above 60 MHz.
@@ -169,7 +169,7 @@ built yet, the item stands in ``signoff/pending``.
    * - R23
      - Finding 20: on a 100 us supply ramp the search starts near vdd = 2.3 V and latches code 28, 21.5% high.
      - high
-     - The supply detector is in this release (trip 2.94 V rising at slow_cold). On the 1 ms ramp {SLOW}. In CI the dropout bench holds vdd at 2.7 V, where the biquad's dc gain at slow_cold is 1.78 instead of 0.98, and the search never starts at any corner.
+     - The supply detector is in this release (trip 2.94 V rising at slow_cold). On the 1 ms ramp the search found the same codes as on the 10 us ramp (18, 28 and 9) and the cutoff ended at 9.97, 10.15 and 10.13 MHz, with the largest VCE 1.09, 1.19 and 0.89 V, but iout reached 302 uA at tt while i03 was short of headroom (listed). In CI the dropout bench holds vdd at 2.7 V, where the biquad's dc gain at slow_cold is 1.78 instead of 0.98, and the search never starts at any corner.
      - ``search_waits_for_supply`` row (dropout bench); make slow-ramp (run, design notes)
    * - R24
      - Architecture review of the 60 uA core: the u1 loop's second stable state is not removed, and the core fails to start at slow_cold and fast_hot with code 31.

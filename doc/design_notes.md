@@ -627,3 +627,25 @@ finished. The next steps would be more units in the PTAT pair and in the core
 junctions, and longer devices in the PTAT mirror. Splits inside a family were
 not run, nor any corner but tt. The proxy and the family runs were scratch
 scripts and decks, not part of the repository.
+
+## Calibration on the 1 ms ramp
+
+`make slow-ramp` ran the cal bench with vdd and vddd ramped over 1 ms and 0.5 ms
+(2026-12-24, extracted core, on the tree before the start-up leg change). On
+that ramp bias_ok rises while vdd still climbs, near 2.9 V, and done rose at
+901 us at tt, 998 us at slow_cold and 820 us at fast_hot. The search found the
+codes of the 10 us ramp (18, 28 and 9), the cutoff at the code found was 9.97,
+10.15 and 10.13 MHz, and the largest VCE was 1.09, 1.19 and 0.89 V. The first
+tt and fast_hot runs stopped 1.5 us after done and the bench refused them for
+the input current (see above); the figures are from the runs to the ramp's
+end.
+
+The output current does not come up cleanly on that ramp. In the tt run, run
+again by hand with iout saved, iout rose to 302 uA at 701 us (vdd 2.31 V,
+iin 13.5 uA) and fell to its level of 15.8 uA by 800 us. Between vdd of about
+1.0 and 2.3 V the dac's i03 is short of headroom under its three-diode stack
+while I01 and I02 are already at their current, and iout goes as I01 I02 over
+I03 squared. Holding every copy off until ok would end it, but the three
+variants of that above took the largest VCE on the 10 us ramp to 1.68 to
+1.81 V, because the core then starts on a supply already at its final level.
+The item is listed.
