@@ -366,16 +366,12 @@ XRDET80 rdet79 vss vss rppd w=2u l=4u b=0
 
 * start-up leg
 * Node start is pulled up weakly (well under 1 uA) and pulled down by a
-* cascoded copy of the nbias leg, so it falls only once the mirror conducts
-* and the cascode line is up.
+* cascoded Q1 copy, so it falls only once both the base and the cascode
+* line are up.
 * While it is high it pulls the diode node and pcas down, which turns on
 * the mirrors and so the cascodes.
-* The pull-down was a Q1 copy (an npn13G2 on base). Against the weak pull-up
-* it sat in deep saturation at 17 mV, and transients stopped there with
-* 'timestep too small' in two mismatch samples of the cal bench, so an NMOS
-* on nbias takes its place.
 XMPW start vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMNS cs nbias vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XQS cs base vss vss npn13G2 Nx=1 selft=0
 XMNCS start ncas cs vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMNI1 gate_out start vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNI2 pcas start vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -426,7 +422,9 @@ Cw_sup sup vss 5f
 Cw_sref sref vss 5f
 Cw_cmpo cmpo vss 5f
 Cw_vlow vlow vss 5f
-* short local nodes, about 5 fF each
+* short local nodes, about 5 fF each. A saturated npn13G2 collector with no
+* capacitance of its own (cs under QS, near 17 mV) stopped the search
+* transient of one mismatch sample with 'timestep too small' at 15 us.
 Cw_cs cs vss 5f
 Cw_cb cb vss 5f
 Cw_cd cd vss 5f

@@ -134,7 +134,7 @@ built yet, the item stands in ``signoff/pending``.
    * - R16
      - Finding 13: the calibrated cutoff spreads 2.6% sigma over thirteen samples.
      - high
-     - The ramp copy is a 4u/8u device on a 200u/8u diode (0.36% sigma on the mirror alone). The ten samples now end at 9.70 to 10.34 MHz, 1.9% sigma, and the thirty-sample run gave 29 cutoffs from 9.66 to 10.39 MHz (1.61% sigma), one sample stopped by the simulator in QS, now replaced by an NMOS. The breakdown by source is in the design notes: the PTAT pair 1.3%, the core junctions against the ramp copy 1.5%, the PTAT mirror 1.0%.
+     - The ramp copy is a 4u/8u device on a 200u/8u diode (0.36% sigma on the mirror alone). The ten samples now end at 9.70 to 10.34 MHz, 1.9% sigma, and the thirty-sample run gave 29 cutoffs from 9.66 to 10.39 MHz (1.61% sigma), one sample stopped by the simulator in the PTAT's saturated start-up device QS (listed). The breakdown by source is in the design notes: the PTAT pair 1.3%, the core junctions against the ramp copy 1.5%, the PTAT mirror 1.0%.
      - ``fc_cal_mismatch`` row; make mismatch30; design notes, "Mismatch spread and its sources"
    * - R17
      - Finding 14: Qr sees 2.07 to 2.47 V at power-up, and iout reaches nine times its dc level.

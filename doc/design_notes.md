@@ -576,8 +576,7 @@ item is listed.
 
 ## Mismatch spread and its sources
 
-In the sign-off run of this release's circuit (before the start-up leg change
-below) CI's ten samples at tt calibrated to 10.07, 9.98, 10.02, 9.70, 10.24,
+In the sign-off run of this release's circuit CI's ten samples at tt calibrated to 10.07, 9.98, 10.02, 9.70, 10.24,
 9.74, 10.08, 10.34, 10.02 and 9.93 MHz (samples 1 to 10, codes 9 to 24), a
 1.95% sigma, and every sample met fc_cal_mismatch. `make mismatch30` on the
 same tree (seeds 70001 to 70030, 2026-12-24) gave 29 cutoffs from 9.66 to
@@ -631,7 +630,7 @@ scripts and decks, not part of the repository.
 ## Calibration on the 1 ms ramp
 
 `make slow-ramp` ran the cal bench with vdd and vddd ramped over 1 ms and 0.5 ms
-(2026-12-24, extracted core, on the tree before the start-up leg change). On
+(2026-12-24, extracted core). On
 that ramp bias_ok rises while vdd still climbs, near 2.9 V, and done rose at
 901 us at tt, 998 us at slow_cold and 820 us at fast_hot. The search found the
 codes of the 10 us ramp (18, 28 and 9), the cutoff at the code found was 9.97,
@@ -649,3 +648,19 @@ I03 squared. Holding every copy off until ok would end it, but the three
 variants of that above took the largest VCE on the 10 us ramp to 1.68 to
 1.81 V, because the core then starts on a supply already at its final level.
 The item is listed.
+
+## The start-up device QS
+
+QS, the start-up leg's npn13G2 on the PTAT's base node, sits in deep saturation
+once the PTAT runs (collector at 17 mV), because its pull-up is a leak of well
+under 1 uA. Two search transients stopped there with 'timestep too small': CI's
+sample 8 at 15.0 us before the PTAT's local nodes had wire loads, and sample
+70005 of the thirty-sample run at 18.6 us with them. We tried an NMOS on nbias
+in its place (2u/4u, a copy of the nbias leg). It ran sample 70005 to its end,
+but in the whole CI run of that commit (clean clone, 2026-12-24) the PTAT loop
+bench gave +0.25 dB at tt and +13.9 dB at fast_hot at 1 kHz, against -6 dB,
+because the start leg then follows the mirror gate and closes a second loop
+onto the diode node, and CI's sample 2 ended at code 31 and 8.84 MHz. It was
+taken out again. QS stays, and the stop in sample 70005 stands as a listed item.
+A start-up leg whose pull-down does not saturate, and that has no gain from the
+mirror gate at the operating point, is the fix still to build.
