@@ -37,12 +37,10 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 The biquad core is drawn (`make layout`, a klayout.db script in layout/) and
 extracted with capacitance only (`make extract`), and every bench below
 simulates that extraction with the other blocks as schematics carrying
-estimated wire loads. The figures come from one whole sign-off run of this
-release's circuit (`signoff run signoff/mamelo.toml`, as CI calls it,
-2026-12-24), made before the dropout bench was added, whose row comes from
-`signoff sim` runs of the same day. The step figure at fast_hot comes from the
-same run's step deck run by hand, as that bench passed its time limit with
-other runs beside it. The calibrated cutoff is measured at -3 dB
+estimated wire loads. The figures come from the whole CI run of this release
+(`signoff run signoff/mamelo.toml` through `make test`, on a clean clone of
+commit 951652d, 2026-12-24), which ends `SIGNOFF OPEN`: every row below is
+met, and what fails is listed. The calibrated cutoff is measured at -3 dB
 from an .ac run of the calibrated circuit, and at 80 C and above, where ngspice
 finds no operating point, from its response to a multi-tone transient (a
 0.5 MHz reference and tones every 0.5 MHz from 5 to 30 MHz). Limits are the
@@ -76,7 +74,8 @@ instead of falling at 40 dB per decade (design notes, "Stopband floor").
 The drawn core takes 392.1 by 374.7 um (146,920 um2), with zero DRC errors in
 the kit's KLayout deck and an LVS match (`signoff run signoff/biquad_core.toml`).
 `doc/core_layout.png` shows it, and `doc/response.png` is the calibrated
-response from the cal bench's .ac run at tt of the same sign-off run, plotted by
+response at tt (code 18, 9.97 MHz) from the cal bench's .ac run in a whole
+sign-off run of the same circuit made just before CI, plotted by
 `mamelo/plot.py`.
 
 Rows that are not met, and parts not built yet (the model, the logic's own

@@ -664,3 +664,19 @@ onto the diode node, and CI's sample 2 ended at code 31 and 8.84 MHz. It was
 taken out again. QS stays, and the stop in sample 70005 stands as a listed item.
 A start-up leg whose pull-down does not saturate, and that has no gain from the
 mirror gate at the operating point, is the fix still to build.
+
+## Run times of this release
+
+The whole CI run (`HOME` empty, `CI=true bash .ci/run` on a clean clone of
+commit 951652d, 2026-12-24, 8 cores, nothing else running) took 14.75 minutes
+and 98 CPU minutes: pytest, the drawing and extraction of the core, the drawn
+core's sign-off (DRC, LVS, extraction, core_ac and the layout fault, under a
+minute), and the whole circuit's sign-off run (spec 12.8 minutes, faults
+1.5 minutes). On 2 cores the same CPU time comes to about 50 minutes. The
+longest single runs, from the run folders' file times: drift 5.8 minutes (three
+temperatures), system 4.8, thd 4.2 (fast_hot, code 16, whose first operating
+point falls back on gmin and source stepping), step 4.0 (fast_hot, the same),
+cal 3.5, dropout 2.0, loops 1.3, ac 1.1, power 1.1 and noise 1.0. The
+make targets outside CI ran with other runs beside them: crossings about
+35 minutes, mismatch30 about 35 minutes, and the 1 ms ramp 40 to 55 minutes a
+corner.
