@@ -31,6 +31,9 @@ import post  # noqa: E402
 
 SETTLE_US = 25
 RAMP_US = 10
+# the calibration window of the settling run, see calibration_window
+CAL_FROM_US = 11
+CAL_TO_US = 15
 # decks that hold only a transient, which starts from the settled levels
 TRANSIENT_BENCHES = ("thd", "step")
 
@@ -97,6 +100,18 @@ def ramped(body):
     return body
 
 
+def calibration_window(body):
+    """cal_en high from CAL_FROM_US to CAL_TO_US, as the logic raises it once bias_ok has
+    held; the code stays the deck's own. Until bias_ok the dac's copies follow its
+    master through a slow path; the window's short brings their gate filter to the
+    master's level as calibration does, and the filter then holds it."""
+    line = "Vcal_en cal_en_drive 0 0"
+    if line not in body:
+        raise measure.MeasurementError(f"the deck has no '{line}' line for the calibration window")
+    return body.replace(line, f"Vcal_en cal_en_drive 0 pwl(0 0 {CAL_FROM_US}u 0 {CAL_FROM_US + 0.01}u "
+                              f"{{vddd}} {CAL_TO_US}u {{vddd}} {CAL_TO_US + 0.01}u 0)")
+
+
 def figures(output):
     """name = value lines of an ngspice run, including meas lines with 'from= to='."""
     found = {}
@@ -117,7 +132,8 @@ def without_stimulus(body):
 
 def settled_levels(folder, body):
     """Final node levels of a power-up from the zero state, the stimulus left out."""
-    deck = "\n".join([ramped(without_stimulus(body)), ".options method=gear maxord=1 reltol=1e-4", ".control",
+    deck = "\n".join([calibration_window(ramped(without_stimulus(body))),
+                      ".options method=gear maxord=1 reltol=1e-4", ".control",
                       f"tran 2n {SETTLE_US}u 0 20n uic",
                       "set filetype=binary", "write settle.raw", ".endc", ".end", ""])
     run_ngspice(folder, "settle", deck)

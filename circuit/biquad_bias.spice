@@ -27,7 +27,7 @@ XMsg id hold sg vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4
 * hold shorts the sink gate filter from power-up until the bias is valid and
 * again while cal_en is high. filt_b, low only while ok and cal_en are both
 * high, shorts the dac's copy filter during calibration; before ok the dac
-* holds its copies off instead (its en port).
+* joins it through a slow path instead (its en port).
 * With both filters shorted from power-up the copies ran at full current
 * while the sink gate still charged, and iout reached 811 uA at tt.
 XMokp okn ok vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u

@@ -81,13 +81,16 @@ XMPciu iu vcasp diu vdd sg13_hv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=160.7u
 XRgf gline glf vss rppd w=0.5u l=770u b=0
 XCgf glf vdd cap_cmim w=81.6u l=81.6u
 XMgf gline hold_b glf vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
-* copies off until en: while the bias is not yet valid XMoff holds glf at vdd,
-* so i01, i02, i03 and iu stay off while id (on gline) brings the sinks up.
-* When en rises they come on through the 40 kHz filter together, in their
-* ratio. With glf shorted to gline from power-up instead, the copies ran at
-* full current while the sink gate filter still charged from id, and iout
-* reached 811 uA at tt (code 16, 10 us ramp).
-XMoff glf en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* slow short until en
+* While the bias is not valid (en, the PTAT's ok, low) XMgw joins glf to gline
+* through XRgw, 150 kohm against the 10 pF of XCgf, so the copies follow the
+* master 1.5 us late, and the core's sinks, whose gate filter id charges from
+* gline, are on before them. With glf shorted to gline from power-up, I02
+* flowed into n2 while the sink gate still charged and iout reached 808 uA at
+* tt (cal bench, 10 us ramp). Once en is high glf is filtered, and XMgf shorts
+* it during calibration.
+XMgw gline en ngw vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XRgw ngw glf vss rppd w=0.5u l=290u b=0
 
 * cascode bias
 * The leg runs at Iref/16. The 1u/8u pmos diode sets vcasp low enough that the
@@ -105,4 +108,5 @@ Cw_gline gline vss 20f
 Cw_vcasp vcasp vss 10f
 Cw_ngate ngate vss 10f
 Cw_iref iref vss 5f
+Cw_ngw ngw vss 5f
 .ends

@@ -422,4 +422,31 @@ Cw_sup sup vss 5f
 Cw_sref sref vss 5f
 Cw_cmpo cmpo vss 5f
 Cw_vlow vlow vss 5f
+* short local nodes, about 5 fF each. A saturated npn13G2 collector with no
+* capacitance of its own (cs under QS, near 17 mV) stopped the search
+* transient of one mismatch sample with 'timestep too small' at 15 us.
+Cw_cs cs vss 5f
+Cw_cb cb vss 5f
+Cw_cd cd vss 5f
+Cw_c2 c2 vss 10f
+Cw_da da vss 5f
+Cw_ed ed vss 5f
+Cw_rtop rtop vss 5f
+Cw_rlow rlow vss 5f
+Cw_u1 u1 vss 5f
+Cw_u2 u2 vss 5f
+Cw_a1 a1 vss 5f
+Cw_a2 a2 vss 5f
+Cw_s_iref s_iref vss 5f
+Cw_s_icas s_icas vss 5f
+Cw_s_ithr s_ithr vss 5f
+Cw_s_icmp s_icmp vss 5f
+Cw_nbias nbias vss 5f
+Cw_stail stail vss 5f
+Cw_cmpa cmpa vss 5f
+Cw_hys hys vss 5f
+Cw_iokb iokb vss 5f
+Cw_pd pd vss 5f
+Cw_cal_enb cal_enb vss 5f
+Cw_pcas_en pcas_en vss 5f
 .ends ptat_core

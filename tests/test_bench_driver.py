@@ -1,5 +1,6 @@
 """The deck edits and the figure reader of benches/run.py, on short hand-written decks."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -58,6 +59,19 @@ def test_ramped_supplies():
 def test_ramped_needs_both_supply_lines():
     with pytest.raises(MeasurementError, match="VDDD"):
         run.ramped("VDD vdd 0 {vdd}\n")
+
+
+def test_calibration_window_pulses_cal_en_and_needs_its_line():
+    body = run.calibration_window("Vcal_en cal_en_drive 0 0\n")
+    points = re.search(r"pwl\(([^)]*)\)", body).group(1).split()
+    times = [float(value.rstrip("u")) for value in points[0::2]]
+    levels = points[1::2]
+    # low until the window opens, high through it, low again after
+    assert times == [0, run.CAL_FROM_US, run.CAL_FROM_US + 0.01, run.CAL_TO_US, run.CAL_TO_US + 0.01]
+    assert levels == ["0", "0", "{vddd}", "{vddd}", "0"]
+    assert run.RAMP_US < run.CAL_FROM_US < run.CAL_TO_US < run.SETTLE_US
+    with pytest.raises(MeasurementError, match="Vcal_en"):
+        run.calibration_window(DECK)
 
 
 def test_charged_sets_the_level_and_refuses_a_deck_without_it():
