@@ -267,7 +267,10 @@ def code_from(figures, vddd):
 
 
 def calibrate(env, folder, header, source_level, ramp=STANDARD):
-    deck, npns = transient_deck(env, header, source_level, ramp=ramp)
+    # On the 1 ms ramp done rises while vdd still climbs (bias_ok at 2.8 to
+    # 2.9 V), so that run goes on to the ramp's end, where iin and iout are read.
+    deck, npns = transient_deck(env, header, source_level, ramp=ramp,
+                                stop_after_done=ramp is STANDARD)
     figures = run_ngspice(folder, "cal_tran", deck)
     if "t_done_us" not in figures:
         raise measure.MeasurementError(f"done never rose within {ramp.end_us} us")
