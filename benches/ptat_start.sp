@@ -11,7 +11,7 @@ Vddd_ramp vddd_ramp 0 PWL(0 0 5u {vddd})
 Xptat_ramp vdd_ramp vddd_ramp 0 0 iref_ramp icas_ramp ithr_ramp icmp_ramp bias_ok_ramp ok_ramp ptat
 Vsense_ramp iref_ramp dac_ramp 0
 Xdac_ramp vdd_ramp 0 dac_ramp vdd_ramp 0 0 0 0 0 vdd_ramp vdd_ramp vdd_ramp vdd_ramp
-+ i01_ramp i02_ramp i03_ramp id_ramp iu_ramp 0 dac
++ i01_ramp i02_ramp i03_ramp id_ramp iu_ramp 0 vdd dac
 XMCAS_ramp icas_ramp icas_ramp 0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Vthr_ramp ithr_ramp 0 0.9
 Vcmp_ramp icmp_ramp 0 0.9
@@ -28,7 +28,7 @@ Vddd_zero vddd_zero 0 {vddd}
 Xptat_zero vdd_zero vddd_zero 0 0 iref_zero icas_zero ithr_zero icmp_zero bias_ok_zero ok_zero ptat
 Vsense_zero iref_zero dac_zero 0
 Xdac_zero vdd_zero 0 dac_zero vdd_zero 0 0 0 0 0 vdd_zero vdd_zero vdd_zero vdd_zero
-+ i01_zero i02_zero i03_zero id_zero iu_zero 0 dac
++ i01_zero i02_zero i03_zero id_zero iu_zero 0 vdd dac
 XMCAS_zero icas_zero icas_zero 0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Vthr_zero ithr_zero 0 0.9
 Vcmp_zero icmp_zero 0 0.9
@@ -45,7 +45,7 @@ Vddd_slow vddd_slow 0 PWL(0 0 5u {vddd})
 Xptat_slow vdd_slow vddd_slow 0 0 iref_slow icas_slow ithr_slow icmp_slow bias_ok_slow ok_slow ptat
 Vsense_slow iref_slow dac_slow 0
 Xdac_slow vdd_slow 0 dac_slow vdd_slow 0 0 0 0 0 vdd_slow vdd_slow vdd_slow vdd_slow
-+ i01_slow i02_slow i03_slow id_slow iu_slow 0 dac
++ i01_slow i02_slow i03_slow id_slow iu_slow 0 vdd dac
 XMCAS_slow icas_slow icas_slow 0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Vthr_slow ithr_slow 0 0.9
 Vcmp_slow icmp_slow 0 0.9

@@ -117,7 +117,7 @@ def without_stimulus(body):
 
 def settled_levels(folder, body):
     """Final node levels of a power-up from the zero state, the stimulus left out."""
-    deck = "\n".join([ramped(without_stimulus(body)), ".options method=gear reltol=1e-4", ".control",
+    deck = "\n".join([ramped(without_stimulus(body)), ".options method=gear maxord=1 reltol=1e-4", ".control",
                       f"tran 2n {SETTLE_US}u 0 20n uic",
                       "set filetype=binary", "write settle.raw", ".endc", ".end", ""])
     run_ngspice(folder, "settle", deck)

@@ -23,19 +23,27 @@ XRsg id sg vss rppd w=0.5u l=200u b=0
 XCsg sg vss cap_cmim w=57.7u l=57.7u
 XMsg id hold sg vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
-* filter hold, high from power-up until the bias is valid and again while cal_en is high
-* The filters held the dac copies off for 5 us of the slow_cold power-up, and
-* the copies then came on in one step when cal_en shorted them, 1 us before
-* the first ramp of the search (cal bench, slow_cold). filt_b drives the dac's
-* copy filter switch, hold the sink filter switch.
+* filter hold
+* hold shorts the sink gate filter from power-up until the bias is valid and
+* again while cal_en is high. filt_b, low only while ok and cal_en are both
+* high, shorts the dac's copy filter during calibration; before ok the dac
+* holds its copies off instead (its en port).
+* With both filters shorted from power-up the copies ran at full current
+* while the sink gate still charged, and iout reached 811 uA at tt.
 XMokp okn ok vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XMokn okn ok vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+* holdb = nor(cal_en, okn), hold its inverse
 XMfp1 fp cal_en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XMfp2 filt_b okn fp vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XMfn1 filt_b cal_en vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
-XMfn2 filt_b okn vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
-XMhp hold filt_b vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
-XMhn hold filt_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XMfp2 holdb okn fp vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMfn1 holdb cal_en vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XMfn2 holdb okn vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XMhp hold holdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMhn hold holdb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+* filt_b = nand(ok, cal_en)
+XMnp1 filt_b ok vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMnp2 filt_b cal_en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMnn1 filt_b ok nn vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMnn2 nn cal_en vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
 
 * vl rail, its loop closed from the sense collector to the shunt gate
 Xrail vss vl iu iu vref2 vcg3 vl_rail
@@ -72,6 +80,7 @@ Cw_iu iu vss 10f
 Cw_c1p c1p vss 10f
 Cw_okn okn vss 5f
 Cw_hold hold vss 5f
+Cw_holdb holdb vss 5f
 .ends biquad_bias
 
 * vl rail: common-base sense Qr and NMOS shunt Msh, fed with iu from the dac.

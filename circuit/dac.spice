@@ -1,5 +1,5 @@
 * Trim DAC, master current k Iref/2 with k = 0.70 + 0.60 code/31
-.subckt dac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu hold_b
+.subckt dac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu hold_b en
 
 * Every nmos copy is built from 1u/8u fingers, one finger per LSB (Iref 0.3/31 = 0.194 uA).
 * The master runs at a quarter of the core current to save supply current; its noise
@@ -75,12 +75,19 @@ XRiu vdd siu vss rppd w=2u l=24u b=0
 XMPiu diu glf siu vdd sg13_hv_pmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
 XMPciu iu vcasp diu vdd sg13_hv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
 
-* copy gate filter, 40 kHz, shorted while hold_b is low (power-up and calibration) so the copies follow the code.
+* copy gate filter, 40 kHz, shorted while hold_b is low (calibration) so the copies follow the code.
 * It removes the noise of iref, the finger array and the master from every copy
 * but id, whose noise the sink gate filter cuts at 0.3 MHz.
 XRgf gline glf vss rppd w=0.5u l=770u b=0
 XCgf glf vdd cap_cmim w=81.6u l=81.6u
 XMgf gline hold_b glf vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* copies off until en: while the bias is not yet valid XMoff holds glf at vdd,
+* so i01, i02, i03 and iu stay off while id (on gline) brings the sinks up.
+* When en rises they come on through the 40 kHz filter together, in their
+* ratio. With glf shorted to gline from power-up instead, the copies ran at
+* full current while the sink gate filter still charged from id, and iout
+* reached 811 uA at tt (code 16, 10 us ramp).
+XMoff glf en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * cascode bias
 * The leg runs at Iref/16. The 1u/8u pmos diode sets vcasp low enough that the

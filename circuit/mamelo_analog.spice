@@ -4,7 +4,7 @@
 
 * bias and trim
 Xptat vdd vddd vss cal_en_h iref icas ithr icmp bias_ok ok ptat
-Xdac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu filt_b dac
+Xdac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu filt_b ok dac
 
 * filter core and its bias
 Xcore vss vl iin c1 co i01 i02 i03 n1 n2 xh cta cf xl crep biquad_core

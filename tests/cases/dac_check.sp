@@ -22,7 +22,7 @@ V03 i03 0 {vdd-0.5}
 Vd id 0 1.5
 Vu iu 0 1.5
 
-X1 vdd 0 iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu 0 dac
+X1 vdd 0 iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu 0 vdd dac
 
 .control
 save i(v01) i(v02) i(v03) i(vd) i(vu) i(vsup)

@@ -6,7 +6,7 @@ Vsupd vddd 0 pwl(0 0 5u {vddd})
 
 X1 vdd vddd 0 0 iref icas ithr icmp bias_ok ok ptat
 Vsense iref dacin 0
-X2 vdd 0 dacin vdd 0 0 0 0 0 vdd vdd vdd vdd i01 i02 i03 id iu vdd dac
+X2 vdd 0 dacin vdd 0 0 0 0 0 vdd vdd vdd vdd i01 i02 i03 id iu vdd vdd dac
 
 * next-stage loads
 XMCAS icas icas 0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
