@@ -45,12 +45,15 @@ class Ramp(NamedTuple):
     reset_us: float
     end_us: float
     max_step_ns: float
+    # on the 1 ms ramp done rises while vdd still climbs (bias_ok at 2.8 to
+    # 2.9 V), so that run goes on to the ramp's end, where iin and iout are read
+    to_end: bool
 
 
 # The 1 ms ramp spends most of its time waiting for bias_ok, so it takes a
 # 10 ns largest step (a clock edge at most 0.3% of the ramp late, see MAX_STEP_NS).
-STANDARD = Ramp(10.0, 5.0, 5.0, 40.0, MAX_STEP_NS)
-SLOW = Ramp(1000.0, 500.0, 500.0, 1040.0, 10)
+STANDARD = Ramp(10.0, 5.0, 5.0, 40.0, MAX_STEP_NS, False)
+SLOW = Ramp(1000.0, 500.0, 500.0, 1040.0, 10, True)
 
 # Response of the calibrated circuit from a multi-tone transient, where no
 # operating point can be solved: a 0.5 MHz reference tone and tones every
@@ -271,10 +274,8 @@ def code_from(figures, vddd):
 
 
 def calibrate(env, folder, header, source_level, ramp=STANDARD):
-    # On the 1 ms ramp done rises while vdd still climbs (bias_ok at 2.8 to
-    # 2.9 V), so that run goes on to the ramp's end, where iin and iout are read.
     deck, npns = transient_deck(env, header, source_level, ramp=ramp,
-                                stop_after_done=ramp is STANDARD)
+                                stop_after_done=not ramp.to_end)
     figures = run_ngspice(folder, "cal_tran", deck)
     if "t_done_us" not in figures:
         raise measure.MeasurementError(f"done never rose within {ramp.end_us} us")
