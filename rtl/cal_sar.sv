@@ -1,8 +1,10 @@
 // Start-up search of the cutoff trim. Once bias_ok has been high for 20
 // cycles we enable the ramp and comparator and give them 20 more to settle.
 // Then each trim bit from 4 down to 0 is set, the ramp runs for 64 cycles, and
-// the bit is dropped again if the comparator has already tripped. The code
-// that remains puts the crossing on count 64, and codes 0 and 31 raise cal_fail.
+// the bit is dropped again if the comparator has already tripped, so the code
+// that remains puts the crossing on count 64 (codes 0 and 31 raise cal_fail).
+// If bias_ok falls while cal_en is high we start over from the wait with trim
+// at 16, and after done only rst_n starts a new search.
 module cal_sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -61,6 +63,13 @@ module cal_sar (
             ramp_rst  <= 1'b1;
             done      <= 1'b0;
             cal_fail  <= 1'b0;
+        end else if (cal_en && !bias_sync[1]) begin
+            state     <= WAIT_BIAS;
+            count     <= '0;
+            bit_index <= 3'd4;
+            trim      <= TRIM_START;
+            cal_en    <= 1'b0;
+            ramp_rst  <= 1'b1;
         end else begin
             case (state)
                 WAIT_BIAS: begin
