@@ -35,7 +35,7 @@ RAMP_US = 10
 CAL_FROM_US = 11
 CAL_TO_US = 15
 # decks that hold only a transient, which starts from the settled levels
-TRANSIENT_BENCHES = ("thd", "step")
+TRANSIENT_BENCHES = ("thd", "thd_sweep", "step")
 
 
 def environment(*extra):
@@ -100,16 +100,18 @@ def ramped(body):
     return body
 
 
-def calibration_window(body):
+def calibration_window(body, calibrating=False):
     """cal_en high from CAL_FROM_US to CAL_TO_US, as the logic raises it once bias_ok has
     held; the code stays the deck's own. Until bias_ok the dac's copies follow its
     master through a slow path; the window's short brings their gate filter to the
-    master's level as calibration does, and the filter then holds it."""
+    master's level as calibration does, and the filter then holds it. A calibrating
+    run keeps cal_en high to its end."""
     line = "Vcal_en cal_en_drive 0 0"
     if line not in body:
         raise measure.MeasurementError(f"the deck has no '{line}' line for the calibration window")
-    return body.replace(line, f"Vcal_en cal_en_drive 0 pwl(0 0 {CAL_FROM_US}u 0 {CAL_FROM_US + 0.01}u "
-                              f"{{vddd}} {CAL_TO_US}u {{vddd}} {CAL_TO_US + 0.01}u 0)")
+    rise = f"0 0 {CAL_FROM_US}u 0 {CAL_FROM_US + 0.01}u {{vddd}}"
+    fall = "" if calibrating else f" {CAL_TO_US}u {{vddd}} {CAL_TO_US + 0.01}u 0"
+    return body.replace(line, f"Vcal_en cal_en_drive 0 pwl({rise}{fall})")
 
 
 def figures(output):
@@ -130,9 +132,9 @@ def without_stimulus(body):
     return "\n".join(line for line in body.splitlines() if not re.match(r"(?i)^istim", line))
 
 
-def settled_levels(folder, body):
+def settled_levels(folder, body, calibrating=False):
     """Final node levels of a power-up from the zero state, the stimulus left out."""
-    deck = "\n".join([calibration_window(ramped(without_stimulus(body))),
+    deck = "\n".join([calibration_window(ramped(without_stimulus(body)), calibrating),
                       ".options method=gear maxord=1 reltol=1e-4", ".control",
                       f"tran 2n {SETTLE_US}u 0 20n uic",
                       "set filetype=binary", "write settle.raw", ".endc", ".end", ""])
