@@ -4,6 +4,7 @@
 cal:    fc_mhz, atten_2fc_db, t_done_us, vce_max_v and code at the corner given.
         The response with the code found comes from .ac, or from a multi-tone
         transient at 80 C and above, where Newton iteration does not converge.
+        The search's trim bits, cal_en, ramp_rst and done go to cal_trace.txt.
 slow:   the same on a 1 ms supply ramp.
 drift:  the code found at 27 C, then fc_mhz at -40, 27 and 105 C.
 system: the same power-up with 1 MHz and 30 MHz tones at m = 15%, and the
@@ -69,6 +70,11 @@ RESPONSE_STEP_NS = 0.5
 # .ac response: the reference at 0.5 MHz and the same span, finer
 AC_POINTS_PER_DECADE = 100
 
+# search trace of the cal mode, read by mamelo/datasheet.py
+TRACE_FILE = "cal_trace.txt"
+TRACE_VECTORS = [*(f"v(xdut.trim{bit})" for bit in range(5)), "v(xdut.cal_en)", "v(done)",
+                 "v(xdut.ramp_rst)"]
+
 
 def environment():
     return settling.environment("SIGNOFF_VDD", "SIGNOFF_VDDD")
@@ -107,7 +113,7 @@ def input_level(env, folder, header):
 
 
 def transient_deck(env, header, source_level, tones=(), ramp=STANDARD, saves=None,
-                   stop_after_done=True):
+                   stop_after_done=True, trace=None):
     vdd = float(env["SIGNOFF_VDD"])
     vddd = float(env["SIGNOFF_VDDD"])
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
@@ -119,6 +125,8 @@ def transient_deck(env, header, source_level, tones=(), ramp=STANDARD, saves=Non
     npns = netlist.npn_instances(deck_text + "\nXdut vdd vddd 0 iin iout clk rst_n done cal_fail mamelo\n")
     saved = {"v(done)", "v(cal_fail)", "v(xdut.cal_en)", "v(xdut.bias_ok)", "i(vload)", "i(vin_sense)"}
     saved |= {f"v(xdut.trim{bit})" for bit in range(5)}
+    if trace:
+        saved |= set(TRACE_VECTORS)
     saved |= {netlist.voltage_name(net) for _, collector, emitter in npns
               for net in (collector, emitter) if net not in netlist.GROUND}
 
@@ -187,6 +195,8 @@ def transient_deck(env, header, source_level, tones=(), ramp=STANDARD, saves=Non
             expression = f"0 - {expression}"
         lines.append(f"let vce_{index} = vecmax({expression})")
         lines.append(f"echo \"vce_{index} = $&vce_{index}\"")
+    if trace:
+        lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {trace} {' '.join(TRACE_VECTORS)}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), npns
 
@@ -273,9 +283,9 @@ def code_from(figures, vddd):
     return code
 
 
-def calibrate(env, folder, header, source_level, ramp=STANDARD):
+def calibrate(env, folder, header, source_level, ramp=STANDARD, trace=None):
     deck, npns = transient_deck(env, header, source_level, ramp=ramp,
-                                stop_after_done=not ramp.to_end)
+                                stop_after_done=not ramp.to_end, trace=trace)
     figures = run_ngspice(folder, "cal_tran", deck)
     if "t_done_us" not in figures:
         raise measure.MeasurementError(f"done never rose within {ramp.end_us} us")
@@ -334,7 +344,9 @@ def main(mode):
     if mode in ("cal", "slow"):
         header = header_at(env["SIGNOFF_HEADER"])
         ramp = SLOW if mode == "slow" else STANDARD
-        code, figures, vce = calibrate(env, folder, header, input_level(env, folder, header), ramp)
+        trace = TRACE_FILE if mode == "cal" else None
+        code, figures, vce = calibrate(env, folder, header, input_level(env, folder, header), ramp,
+                                       trace)
         fc, atten = response(env, folder, header, code, "calibrated", iout_reference=figures["iout_end"])
         device, largest = measure.largest(vce)
         print(figure_line("code", code))

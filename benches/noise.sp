@@ -10,7 +10,9 @@ Xdut vdd vddd 0 iin iout trim4 trim3 trim2 trim1 trim0 cal_en ramp_rst cmp bias_
 
 * The output current is read through Hout on the load's sense source, so the
 * load's own thermal noise is not counted. The m = 30% tone is 4.24 uA rms.
-* After noise the integrated plot is the current one.
+* After noise the integrated plot is the current one. The spectrum plot is the
+* one before it, and its number depends on the plots before, so we step back to
+* write the density (A/sqrt(Hz)) and return to the integrated plot by name.
 .control
 op
 let src_dc = v(src)
@@ -22,6 +24,10 @@ if abs(iin_dc - 20u) gt 0.2u
   quit 1
 end
 noise v(nout) Iin dec 20 1e3 1e7 1
+set integrated = $curplot
+setplot previous
+wrdata noise_density.txt onoise_spectrum
+setplot $integrated
 print all > noise_devices.txt
 let noise_na = onoise_total*1e9
 let snr_db = 20*log10(4.2426e-6/onoise_total)

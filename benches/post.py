@@ -43,4 +43,17 @@ def step(folder, deck):
     print(figure_line("overshoot_pct", measure.overshoot_pct(time[kept], iout[kept], 1e-6)))
 
 
-BENCHES = {"thd": thd, "step": step}
+def thd_sweep(folder, deck):
+    names, data = raw.read_raw(folder / "thd_sweep.raw")
+    time = raw.vector(data, "time")
+    iout = raw.vector(data, "i(vload)")
+    # the tone frequency that ngspice ran, once the parameters had their say
+    tones = raw.vector(data, "f_tone")
+    frequency = float(tones[0])
+    if frequency <= 0 or not all(tones == frequency):
+        raise measure.MeasurementError("the f_tone vector of thd_sweep.raw is not one positive frequency")
+    print(f"tone at {frequency:.6g} Hz")
+    print(figure_line("thd_dbc", measure.thd_dbc(time, iout, frequency, 2e-6, 5)))
+
+
+BENCHES = {"thd": thd, "step": step, "thd_sweep": thd_sweep}
