@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/mamelo.toml
 
-.PHONY: all deps rtl layout extract test pytest signoff run crossings slow-ramp mismatch30 clean
+.PHONY: all deps rtl layout extract test pytest signoff run crossings slow-ramp mismatch30 thd-points datasheet clean
 
 all: rtl
 
@@ -35,14 +35,18 @@ test: rtl extract pytest
 	signoff run signoff/biquad_core.toml
 	signoff run $(CONFIG)
 
-# the whole circuit at tt: power-up, calibration, two tones, and a plot
-# signoff sim exits non-zero when a row is missed. Its table is printed, and
-# the plot still fails when the cal bench wrote no response.
-run: rtl
+# The whole circuit at tt: power-up, calibration and two tones (system), and
+# calibration with the response at the code found (cal), side by side. Each
+# prints its figures, the code and the cutoff among them; signoff sim exits
+# non-zero when a row is missed, so its table is printed and the plot still
+# fails when the cal bench wrote no response.
+RUN_DIR := build/signoff/run
+
+run: rtl extract
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[plot]"
-	-signoff sim $(CONFIG) system --corner tt
-	-signoff sim $(CONFIG) cal --corner tt --samples 0
-	$(PYTHON) -m mamelo.plot build/signoff/mamelo.sim.cal/spec/cal/tt/calibrated_response.txt doc/response.png
+	-signoff sim $(CONFIG) system --corner tt --out $(RUN_DIR)/system & \
+	signoff sim $(CONFIG) cal --corner tt --samples 0 --out $(RUN_DIR)/cal; wait
+	$(PYTHON) -m mamelo.plot $(RUN_DIR)/cal/spec/cal/tt/calibrated_response.txt build/response.png
 
 # Runs too long for CI. Their figures, misses included, go into doc/design_notes.md.
 OUTSIDE := benches/outside_ci.toml
@@ -57,6 +61,18 @@ slow-ramp: rtl extract
 # thirty samples drawn apart from CI's ten
 mismatch30: rtl extract
 	signoff sim $(CONFIG) cal --corner tt --samples 30 --seed 7 --out build/signoff/mismatch30
+
+# THD against m at 1 and 5 MHz on the transistors, the points of doc/datasheet_thd.png
+thd-points: rtl extract
+	signoff sim $(OUTSIDE) thd_sweep --corner tt --out build/signoff/thd_points
+
+# Datasheet plots from the whole sign-off run (build/signoff/mamelo). THD_POINTS= leaves
+# the transistor points out of the THD plot.
+THD_POINTS ?= build/signoff/thd_points
+
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[plot]"
+	$(PYTHON) -m mamelo.datasheet --out doc $(if $(THD_POINTS),--thd-points $(THD_POINTS))
 
 clean:
 	rm -rf build

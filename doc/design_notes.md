@@ -680,3 +680,116 @@ cal 3.5, dropout 2.0, loops 1.3, ac 1.1, power 1.1 and noise 1.0. The
 make targets outside CI ran with other runs beside them: crossings about
 35 minutes, mismatch30 about 35 minutes, and the 1 ms ramp 40 to 55 minutes a
 corner.
+
+## The model
+
+mamelo/model.py is the model of the calibrated cutoff, the noise and the
+distortion. It solves the core's junction equations (every junction a group of
+unit npn13G2 with VBE = n VT ln(IC/IS) + IE re + IB rb, finite beta) for the dc
+point, linearises them into a two-state model (the C1 and C2 nodes), and runs
+the same successive-approximation search as cal_sar on the crossing time
+t = t_ramp + Crep (Vthr + Vos)/(copy IC1) + t_cmp. The model bench
+(benches/model.py, every corner) measures every parameter from block
+simulations at the corner: a unit npn13G2 swept in VBE, the PTAT alone
+started on a 10 us ramp, calramp fed with ithr, the dac at all 32 codes, the
+bias block with its ports held, the ramp block, the comparator alone and the
+core with its ports held at the whole circuit's settled levels. It then runs
+its own trim search on the transistors: one settling run at code 16 with
+calibration on, one 6 us run from those levels for each of the five steps, and
+the response at the code found (cal.py's response()).
+
+The first version missed by 4.8% at tt (model 9.50 MHz at code 17 against the
+transistors' 9.97 MHz at code 18). Three causes, each found by comparing the
+block figures with the transistor search's own waveforms:
+
+1. The core floats on vl. The rail is inductive near fc (101 ohm at 10 MHz at
+   tt, 234 ohm at slow_cold, 72 ohm at fast_hot, rising to about 830 ohm
+   above 100 MHz), and every node that rides on vl has some capacitance to
+   ground (1.04 pF at iin, most of it the bench's source, 0.25 pF at n1 and
+   n2, 0.11 pF at i01 and i02, 1.02 pF at vl). With an ideal vl the model's
+   cutoff at the calibrated code is 3.2% low at tt and 9.1% low at slow_cold.
+   The model now solves vl and the current into each node's ground
+   capacitance at every frequency. The rail impedance comes from the bias
+   block with vl fed by the core's emitter currents and an ac current, and the
+   ground capacitance from the core, the sinks and the dac copies with every
+   floating node driven together, so that only what returns to ground draws
+   current.
+2. The kit's npn13G2 has an emission coefficient above one (1.023 at tt,
+   1.012 at slow_cold, 1.037 at fast_hot from the unit's sweep; the model card
+   gives nf = 1.018). A fit with n = 1 put the excess into a 66 ohm emitter
+   resistance, which overstated the drop at the core's currents. The
+   fit now takes IS, n and re together from a fifth to three times the unit's
+   10 uA, and leaves under 0.4 uV of error.
+3. The ramp's crossing time was 0.5 to 0.8% short. The wire estimates of the
+   analog level on crep and icopy (40 fF) were missing from the ramp block,
+   the ramp starts 9 to 14 ns after ramp_rst falls at the logic, and the copy
+   mirror's own drain and switch load the ramp. The ramp block now takes the
+   copy from the bias block and ramp_rst through its level shifter, and the
+   model's crossing times are within 0.1 to 0.3% of the transistors' at every
+   step of the search.
+
+With these, `signoff sim signoff/mamelo.toml model` (schematic blocks, drawn
+core extracted, 2026-12-24) gave:
+
+| Corner | Transistors: code, fc | Model: code, fc | Difference | 2 fc, transistors / model |
+|---|---|---|---|---|
+| tt | 18, 9.970 MHz | 18, 9.858 MHz | -1.12% | 11.48 / 11.47 dB |
+| slow_cold | 28, 10.153 MHz | 28, 10.293 MHz | +1.37% | 11.14 / 10.79 dB |
+| fast_hot | 9, 10.130 MHz | 9, 9.953 MHz | -1.75% | 11.50 / 11.73 dB |
+
+The signs differ between the corners, and the model overdoes the rail's lift
+at slow_cold and underdoes it at fast_hot, so some of the rail's behaviour is
+still missing. The time-domain part of the model (distortion) keeps vl ideal.
+
+The model's output noise at code 16 and tt, integrated from 1 kHz to 10 MHz,
+is 19.54 nA, against 19.82 nA from the noise bench's .noise (CI run of
+951652d, code 16). The largest terms in the model are the shot noise of Qo
+(7.9 nA) and Qin (7.2 nA), Q01, Q2, Q02 and Q1 (4.3 to 5.3 nA), the dac's i01
+and i03 copies (4.9 and 4.6 nA) and the loop's five active junctions (4.1 to
+4.2 nA each). The sinks' own noise comes through their gate filter, and the
+dac's id copy reaches them through that filter too. Adding the id copy's
+noise at the sink ratio squared instead (first version) gave 25.4 nA.
+
+The dynamic range is set by the class-A limit: the model's THD at 1 MHz stays
+under 1% up to m = 95%, so the range is the m = 95% signal over the noise,
+56.4 to 57.1 dB over the corners. The model's distortion comes from beta and
+the junctions' resistance only; it keeps vl ideal, so at 5 MHz it is far more
+optimistic than the transistors.
+
+A planted fault (tests/faults/ramp_copy_two_fingers.patch) draws the ramp copy
+with two fingers. The model reads the copy ratio from the bias block and
+follows it, and the cal bench's fc_cal row catches it.
+
+## Calibration logic and its flow
+
+cal_sar has its own testbench (rtl/tb/cal_sar_tb.sv, 1319 checks over every
+target code, bias_ok late, never, lost and pulsed, reset in a search, and the
+comparator stuck) and a reset test in Icarus, both run by benches/logic.py; the
+logic's behaviour in each case is written down in doc/cal_sar.md. The
+testbench found one fault in the logic as it stood: once the search had
+started, bias_ok was no longer watched, so a supply dip during the search left
+it running on a collapsing bias and latched whatever code that gave (36 of the
+checks failed on the old RTL, all in those cases). The sequencer now aborts
+when bias_ok falls while cal_en is high, returns trim to 16, and starts a whole
+new search once bias_ok has held for 20 cycles again. After done, bias_ok is
+ignored and only rst_n starts a new search. No other cycle of the timeline
+moved (the co-simulation smoke test still ends on code 21 with done at
+25.83 us).
+
+benches/flow.py takes cal_sar through the kit's OpenROAD flow (flow/config.mk,
+read_slang front end, CORNERS = slow fast with the 1.08 V 125 C and 1.32 V
+-40 C Liberty files), then times 6_final.odb with its SPEF once per corner,
+each with that corner's Liberty alone and the 5% derate (flow/corner_sta.tcl),
+because the flow's own reports give only the worse of the two. In the flow
+bench's sim of 2026-12-24 setup slack was 4.70 ns (the 5 ns bound on the
+asynchronous inputs to their first flop, slow corner; the clocked paths have
+about 38.8 ns), hold slack 0.140 ns (fast corner), with zero routing DRC,
+antenna, slew, capacitance and fanout violations and zero findings of the
+flow's KLayout DRC on the block, besides 15 chip-level density and coverage
+findings that the top level's fill has to meet. The die is 98.5 by 98.5 um
+(9,709 um2, 3,803 um2 of core inside the stock power ring), and the flow takes
+about 33 s of its own on 2 cores. Both corners use the flow's one nominal SPEF.
+The settings that this kit needs are in flow/config.mk: the clock tree within
+the Liberty fanout of 8 (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100), tracks at
+0.48 and 0.42 um, a layer adjustment of 0.3, fill cells without decaps, and a
+hold margin of 0.1 ns.
