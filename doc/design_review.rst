@@ -6,7 +6,8 @@ requirements and the plan. They worked concrete cases through it by hand and
 reported faults they could show. A second reading of the plan and the
 specification added cases R11 to R13. The review of the first cut's runs gave
 R14 to R23, and a review of the 60 uA core's text, by a reader who had only the
-specification and that text, gave R24 to R33. The table gives each failing case, how
+specification and that text, gave R24 to R33. R34 to R38 are the faults that
+the model, the logic's own testbench and the flow found when they were built. The table gives each failing case, how
 serious it is, what was changed, and the run that covers it. Where a fix is not
 built yet, the item stands in ``signoff/pending``.
 
@@ -221,3 +222,46 @@ built yet, the item stands in ``signoff/pending``.
      - low
      - CPU time of the cal bench and of the whole run are recorded in the design notes. The switches' power-up state is set by the filter hold (design notes). No loop bench of the u1 loop is built.
      - the CI log's time; u1_startup_check listed as pending
+   * - R34
+     - The search ignored bias_ok once it had started, so a supply dip during
+       the search latched the code of a collapsing bias (36 checks of the
+       logic testbench failed on the old RTL).
+     - medium
+     - cal_sar aborts when bias_ok falls while cal_en is high and starts a
+       whole new search once bias_ok has held 20 cycles. After done the code
+       is held and only rst_n restarts (doc/cal_sar.md).
+     - ``logic_bench`` row and its planted fault
+   * - R35
+     - The model with an ideal vl put the calibrated cutoff 4.8% under the
+       transistors' at tt (9.50 against 9.97 MHz).
+     - high
+     - The model takes the rail's impedance and every floating node's
+       capacitance to ground from block simulations and solves vl at every
+       frequency. The difference is now -0.7%, +1.8% and -1.3% at tt,
+       slow_cold and fast_hot (CI run of 593cf6f).
+     - ``model_agreement`` row
+   * - R36
+     - A fit of the npn13G2 unit with an emission coefficient of one read a
+       66 ohm emitter resistance at tt.
+     - medium
+     - IS, n and re are fitted together around the unit's current (n = 1.012
+       to 1.037 over the corners, re 32 to 48 ohm).
+     - ``model_agreement`` row, pytest of the fit
+   * - R37
+     - The model's crossing time was 0.5 to 0.8% short, enough to flip the
+       search's last bit at fast_hot.
+     - medium
+     - The ramp block takes the ramp current from the bias block's copy,
+       ramp_rst through its level shifter, and the analog level's wire loads.
+       The model's crossing times are within 0.3% of the transistors' at every
+       step.
+     - ``model_agreement`` row, the step lines the model bench prints
+   * - R38
+     - The model's distortion at 1 MHz and m = 30% is about 28 dB better than
+       the transistors' (-85 against -57 dBc at tt), so its dynamic range rests
+       on the class-A limit and not on a distortion it can see.
+     - medium
+     - None yet. The transistor points (make thd-points) stand beside the
+       model's curve in the datasheet, and the dynamic range from the
+       transistors' own 1% point is given there.
+     - ``dr_model`` (stretch), make thd-points, recorded

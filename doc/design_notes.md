@@ -225,7 +225,7 @@ be shortened next.
 ## Stopband floor
 
 The calibrated response (cal bench, .ac at tt, schematic, whole sign-off run of
-2026-12-22, plotted then in doc/response.png) falls at 40 dB per decade to about
+2026-12-22, plotted then as the release's response plot) falls at 40 dB per decade to about
 60 MHz and then flattens near -30 dB. No row of the specification reaches that
 far (the 30 MHz tone of the system bench is 19.3 dB down, as a Butterworth
 response should be), but for an ADC's anti-alias filter the floor is the
@@ -667,8 +667,9 @@ mirror gate at the operating point, is the fix still to build.
 
 ## Run times of this release
 
-The whole CI run (`HOME` empty, `CI=true bash .ci/run` on a clean clone of
-commit 951652d, 2026-12-24, 8 cores, nothing else running) took 14.75 minutes
+Before the model, logic and flow benches, the whole CI run (`HOME` empty,
+`CI=true bash .ci/run` on a clean clone of commit 951652d, 2026-12-24, 8 cores,
+nothing else running) took 14.75 minutes
 and 98 CPU minutes: pytest, the drawing and extraction of the core, the drawn
 core's sign-off (DRC, LVS, extraction, core_ac and the layout fault, under a
 minute), and the whole circuit's sign-off run (spec 12.8 minutes, faults
@@ -680,6 +681,14 @@ cal 3.5, dropout 2.0, loops 1.3, ac 1.1, power 1.1 and noise 1.0. The
 make targets outside CI ran with other runs beside them: crossings about
 35 minutes, mismatch30 about 35 minutes, and the 1 ms ramp 40 to 55 minutes a
 corner.
+
+The whole CI run of commit 593cf6f (`HOME` empty, `CI=true bash .ci/run` on a
+clean clone with shared/ beside it, 8 cores, 2026-12-24) took 27.8 minutes and
+153 CPU minutes, and ended `SIGNOFF PASS` for both configurations. The whole
+circuit's sign-off took 19.1 minutes for the rows (the model bench 4.5 minutes
+a corner, the flow about 1.5 minutes) and 8.1 minutes for its three planted
+faults (the ramp-copy fault reruns the cal bench at every corner). On 2 cores
+the same CPU time comes to about 80 minutes.
 
 ## The model
 
@@ -728,33 +737,43 @@ block figures with the transistor search's own waveforms:
    model's crossing times are within 0.1 to 0.3% of the transistors' at every
    step of the search.
 
-With these, `signoff sim signoff/mamelo.toml model` (schematic blocks, drawn
-core extracted, 2026-12-24) gave:
+With these, and C1 and C2 taken without the share of their capacitance to
+ground that the model now counts apart, the model bench of the CI run of
+commit 593cf6f (schematic blocks, drawn core extracted, 2026-12-24) gave:
 
 | Corner | Transistors: code, fc | Model: code, fc | Difference | 2 fc, transistors / model |
 |---|---|---|---|---|
-| tt | 18, 9.970 MHz | 18, 9.858 MHz | -1.12% | 11.48 / 11.47 dB |
-| slow_cold | 28, 10.153 MHz | 28, 10.293 MHz | +1.37% | 11.14 / 10.79 dB |
-| fast_hot | 9, 10.130 MHz | 9, 9.953 MHz | -1.75% | 11.50 / 11.73 dB |
+| tt | 18, 9.970 MHz | 18, 9.896 MHz | -0.74% | 11.48 / 11.46 dB |
+| slow_cold | 28, 10.153 MHz | 28, 10.335 MHz | +1.79% | 11.14 / 10.78 dB |
+| fast_hot | 9, 10.130 MHz | 9, 9.994 MHz | -1.35% | 11.50 / 11.72 dB |
 
 The signs differ between the corners, and the model overdoes the rail's lift
 at slow_cold and underdoes it at fast_hot, so some of the rail's behaviour is
-still missing. The time-domain part of the model (distortion) keeps vl ideal.
+still missing. The search itself is close: at every step of it the model's
+crossing time is within 0.3% of the transistors', so the codes agree, but the
+crossing at the last step sits only 0.2 to 0.3% from the sample at tt and
+fast_hot, and a model that is off by that much changes the last bit, which
+moves the cutoff by about 2%.
 
 The model's output noise at code 16 and tt, integrated from 1 kHz to 10 MHz,
-is 19.54 nA, against 19.82 nA from the noise bench's .noise (CI run of
-951652d, code 16). The largest terms in the model are the shot noise of Qo
-(7.9 nA) and Qin (7.2 nA), Q01, Q2, Q02 and Q1 (4.3 to 5.3 nA), the dac's i01
-and i03 copies (4.9 and 4.6 nA) and the loop's five active junctions (4.1 to
-4.2 nA each). The sinks' own noise comes through their gate filter, and the
-dac's id copy reaches them through that filter too. Adding the id copy's
-noise at the sink ratio squared instead (first version) gave 25.4 nA.
+is 19.55 nA, against 19.82 nA from the noise bench's .noise in the same CI
+run. The largest terms in the model are the shot noise of Qo (7.9 nA) and Qin
+(7.2 nA), Q01, Q2, Q02 and Q1 (4.3 to 5.3 nA), the dac's i01 and i03 copies
+(4.9 and 4.6 nA) and the loop's five active junctions (4.1 to 4.2 nA each).
+The sinks' own noise comes through their gate filter, and the dac's id copy
+reaches them through that filter too. Adding the id copy's noise at the sink
+ratio squared instead (first version) gave 25.4 nA. Below 100 kHz the model's
+density is up to twice the bench's (doc/datasheet_noise.png), because it adds
+the bias lines' noise as independent sources, while in the circuit their
+common part cancels in the gain I01 I02/I03^2. That part of the band carries
+little of the total.
 
 The dynamic range is set by the class-A limit: the model's THD at 1 MHz stays
 under 1% up to m = 95%, so the range is the m = 95% signal over the noise,
 56.4 to 57.1 dB over the corners. The model's distortion comes from beta and
-the junctions' resistance only; it keeps vl ideal, so at 5 MHz it is far more
-optimistic than the transistors.
+the junctions' resistance only and keeps vl ideal, so it is far more
+optimistic than the transistors (see "Distortion: the model against the
+transistors").
 
 A planted fault (tests/faults/ramp_copy_two_fingers.patch) draws the ramp copy
 with two fingers. The model reads the copy ratio from the bias block and
@@ -793,3 +812,28 @@ The settings that this kit needs are in flow/config.mk: the clock tree within
 the Liberty fanout of 8 (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100), tracks at
 0.48 and 0.42 um, a layer adjustment of 0.3, fill cells without decaps, and a
 hold margin of 0.1 ns.
+
+## Distortion: the model against the transistors
+
+`make thd-points` ran the thd_sweep deck (benches/outside_ci.toml, code 16,
+tt, extracted core, settled levels as .ic) at four tone depths and two
+frequencies on 2026-12-24:
+
+| m | 1 MHz | 5 MHz |
+|---|---|---|
+| 0.1 | -66.8 dBc | -53.1 dBc |
+| 0.3 | -56.9 dBc | -40.6 dBc |
+| 0.6 | -49.2 dBc | -25.0 dBc |
+| 0.9 | -33.8 dBc | -15.2 dBc |
+
+At m = 30% and 1 MHz the sweep agrees with the thd bench of the CI run
+(-56.90 dBc). The model gives -85 dBc there: its distortion comes from beta
+and the junctions' series resistance only, and the transistors' is about
+28 dB larger, from terms that the model does not carry (the vl rail, which
+the time-domain model keeps ideal, and whatever else the circuit adds). The
+model's THD curve is therefore not to be trusted in level, and its dynamic
+range (56.4 to 57.1 dB) rests only on the class-A limit of m = 95%. From the
+transistor points, 1% THD at 1 MHz falls between m = 0.6 and 0.9 (about 0.8
+by interpolation in dB), which with the noise bench's 19.82 nA gives a dynamic
+range near 55 dB. At 5 MHz the transistors pass 1% near m = 0.3, where the
+rail's impedance has risen (see "Stopband floor").

@@ -1,0 +1,174 @@
+# Mamelo datasheet
+
+Mamelo is a second-order Butterworth low-pass filter for the current-mode ADC
+input of a mixed-signal microcontroller on IHP SG13G2. It takes a class-A input
+current of 20 uA dc, passes it with unity gain up to its 10 MHz cutoff and falls
+off at 40 dB per decade above, as an anti-alias filter ahead of the converter.
+The filter works in the log domain: the input current is compressed by a
+junction, filtered by two Bernoulli cells on MIM capacitors, and expanded again
+at the output, so the signal swing inside the core is a few tens of millivolts
+while the currents carry the full class-A range.
+
+The cutoff is set by bias currents on capacitors, so it spreads with process.
+At power-up a calibration ramp and a 5-bit successive-approximation search trim
+every core current by the same factor until the cutoff sits within 5% of
+10 MHz. After that the ramp and its comparator are powered down and the code is
+held until the next reset.
+
+## Block diagram
+
+```
+ vdd 3.0-3.6 V                                          vddd 1.2 V
+ +--------+ iref  +---------+ i01 i02 i03 id iu  +----------+
+ |  ptat  |------>|   dac   |------------------->|  biquad  |<--- iin, D(1 + m sin wt)
+ | 16:128 | icas  |  5 bit  |                    | C1 C2    |---> iout into the ADC's load
+ |  dVBE  |------------------------------------->| Crep     |
+ +--------+       +---------+                    +----------+
+   | ithr icmp bias_ok ^                            | IC1/50, crep
+   v                   | trim[4:0]                  v
+ +------------+ vthr +-------------+  vramp  +--------------+
+ | comparator |<-----|   calramp   |<--------+   cal_sar    |<--- clk 20 MHz, rst_n
+ |  2 stage   |<-----------------------------+ (logic)      |---> done, cal_fail
+ +------------+      +-------------+         +--------------+
+```
+
+A PTAT generator (a 1:8 delta-VBE pair of 16 against 128 unit npn13G2)
+supplies the reference current, and its supply detector raises bias_ok once
+vdd is high enough for every bias stack. The dac scales the core's currents by
+k = 0.70 + 0.60 code/31. The biquad core, drawn and extracted, holds the
+junctions and the capacitor array (C1 36 units, C2 18 units, Crep 3 units of a
+31.1 um square). calramp charges Crep with a copy of Q1's collector current and
+compares it through the comparator with the PTAT current on a resistor matched
+to the PTAT's own, and cal_sar (synthesised standard cells on vddd) runs the
+search.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | core logic supply of cal_sar and the level shifters |
+| vss | supply | 0 V | ground |
+| iin | input | near 1.45 V | signal current D (1 + m sin wt), D = 20 uA, class A |
+| iout | output | cascode drain | output current, equal to the input at low frequency, into the next stage's load |
+| clk | input | vddd | 20 MHz clock for the calibration |
+| rst_n | input | vddd | active-low reset; its release starts the calibration once bias_ok holds |
+| done | output | vddd | high when the calibration has ended and the code is held |
+| cal_fail | output | vddd | high with done when the search ended on code 0 or 31 |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 3.0 | 3.3 | 3.6 | V |
+| vddd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 105 | C |
+| Input dc current D | | 20 | | uA |
+| Modulation depth m | | | 95 | % |
+| Source | | 500 kohm with 1 pF | | |
+| Load | | 1 kohm rsil to vdd | | |
+| Clock | | 20 | | MHz |
+| vdd ramp at power-up | 10 us | | 1 ms | |
+
+## Electrical characteristics
+
+Every figure below comes from the whole sign-off run of commit 593cf6f
+(`signoff run signoff/mamelo.toml` in CI on a clean clone, 2026-12-24) unless it
+says otherwise. The biquad core in those runs is the extracted layout
+(capacitance only) and the other blocks are schematics with estimated wire
+loads. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives and
+HBT wcs) and fast_hot (ff, 3.6 V, 105 C, bcs). Mismatch figures come from the
+ten fixed-seed samples at tt of the same run.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Cutoff after calibration | corners | 9.97 | 9.97 | 10.15 | MHz | cal bench |
+| Cutoff after calibration | 10 mismatch samples, tt | 9.70 | 10.01 | 10.34 | MHz | cal bench |
+| Code found | tt, slow_cold, fast_hot | 9 | 18 | 28 | | cal bench |
+| Attenuation at twice the cutoff | corners | 11.14 | 11.48 | 11.50 | dB | cal bench |
+| Untrimmed passband gain | code 16, corners | -0.18 | -0.18 | -0.15 | dB | ac bench |
+| Rejection at 100 MHz | code 16, corners | 31.5 | 31.5 | 32.0 | dB | ac bench |
+| Cutoff with the 27 C code held | tt, -40 to 105 C | 9.85 | 9.97 | 10.56 | MHz | drift bench |
+| Calibration done after the start of a 10 us vdd ramp | corners | 28.2 | 29.2 | 30.3 | us | cal bench |
+| 30 MHz tone below the 1 MHz tone | tt, from power-up | | 17.8 | | dB | system bench |
+| THD, 1 MHz, m = 30% | codes 0, 16, 31, corners | -59.8 | -56.9 | -54.8 | dBc | thd bench |
+| Output noise, 1 kHz to 10 MHz | tt, code 16, calibration idle | | 19.8 | | nA rms | noise bench |
+| m = 30% signal over noise | tt, code 16 | | 46.6 | | dB | noise bench |
+| Supply power | tt, code 16, calibration idle | | 1.91 | | mW | power bench |
+| Small-step overshoot | corners | 3.49 | 3.52 | 3.53 | % | step bench |
+| Largest npn13G2 VCE | power-up through calibration | | 1.20 | 1.36 | V | cal bench |
+| Supply at which calibration may start | rising vdd, corners | 2.81 | | 2.94 | V | design notes, supply detector |
+
+The model (mamelo/model.py, with parameters from block simulations at each
+corner) puts the calibrated cutoff at 9.90, 10.33 and 9.99 MHz at tt,
+slow_cold and fast_hot, on the same codes as the transistors, within 0.74%,
+1.79% and 1.35% of them. Its output noise at tt and code 16 is 19.5 nA.
+
+## Calibration
+
+The calibration needs only the clock and rst_n. After rst_n rises the logic
+waits until bias_ok has been high for 20 clock cycles, so on a 10 us supply ramp
+the search starts near 10 us and on a 1 ms ramp near the moment vdd passes the
+supply detector's trip. It then enables the ramp and the comparator, lets them
+settle for 20 cycles, and tries the five bits from the top. Each trial holds the
+ramp in reset for 4 cycles, releases it and samples the comparator 64 cycles
+later, and the bit is dropped if the ramp has already crossed. One trial takes
+71 cycles (3.55 us), so the search ends 19.8 us after bias_ok rises, and done
+goes high with the ramp and comparator off. cal_fail goes high with done when
+the code ended at 0 or 31, where the target may lie outside the trim range.
+
+If bias_ok falls while the search runs, the search is abandoned and starts over
+once bias_ok has held again. After done the code is held whatever bias_ok does,
+and only a reset starts a new calibration. doc/cal_sar.md gives the timeline
+cycle by cycle.
+
+![calibration at tt](datasheet_calibration.png)
+
+## Curves
+
+The calibrated response at the three corners (cal bench, extracted core):
+
+![calibrated response](datasheet_response.png)
+
+The spread of the calibrated cutoff over the ten mismatch samples at tt:
+
+![mismatch](datasheet_mismatch.png)
+
+THD against tone depth at 1 and 5 MHz. The lines are the model at its
+calibrated code, the points are the transistors at code 16 (`make thd-points`,
+tt, extracted core, 2026-12-24). The model carries only beta and the junctions'
+series resistance and keeps the vl rail ideal, and it reads about 28 dB lower
+than the transistors at 1 MHz, so its curve shows the trend and not the level.
+From the transistor points the THD reaches 1% at 1 MHz near m = 80%, which with
+19.8 nA of noise gives a dynamic range near 55 dB. At 5 MHz the transistors
+reach 1% near m = 30%.
+
+![THD](datasheet_thd.png)
+
+The output noise density at tt, code 16, calibration idle (noise bench .noise,
+and the model):
+
+![noise](datasheet_noise.png)
+
+## Area
+
+| Block | Size | Area | Source |
+|---|---|---|---|
+| Biquad core with its capacitor array | 392.1 x 374.7 um | 146,920 um2 | layout/biquad_core.py, DRC clean, LVS matched |
+| cal_sar | 98.5 x 98.5 um | 9,709 um2 (3,803 um2 core inside its power ring) | OpenROAD flow, flow bench |
+
+The PTAT, the dac, the bias block, calramp, the comparator and the level
+shifters are not drawn yet, so the area of the whole IP is not given.
+
+![biquad core](core_layout.png)
+
+![cal_sar](cal_sar_block.png)
+
+## Limitations
+
+The items still open are listed with their reasons in signoff/pending. The
+ones an integrator will notice: the response flattens near -31.5 dB above
+about 60 MHz instead of falling at 40 dB per decade, the attenuation at twice
+the cutoff sits near 11.1 to 11.5 dB against 12.3 dB for an exact Butterworth
+response, and on a 1 ms supply ramp the output current overshoots to about
+15 times its level for a few hundred microseconds before the bias is up.
