@@ -3,7 +3,6 @@
 calibrated cutoff, noise, distortion and dynamic range, and the transistors' own
 trim search on the static circuit to compare with."""
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mamelo import blocks, measure, model, raw  # noqa: E402
+from mamelo import blocks, measure, model  # noqa: E402
 from mamelo.spice import figure_line, read_wrdata  # noqa: E402
 
 import cal  # noqa: E402
@@ -138,7 +137,7 @@ def transistor_search(bench):
 # Blocks: the model's parameters
 
 def npn_unit(bench):
-    figures = bench.run("npn_unit", [
+    bench.run("npn_unit", [
         "Vb b 0 0.7",
         "Ec c x b 0 1",
         "Vcx x 0 0.5",
@@ -158,7 +157,6 @@ def npn_unit(bench):
         if not match:
             raise measure.MeasurementError(f"showmod did not print {name} of the npn13G2 model")
         rb += float(match.group(1))
-    del figures
     data = read_wrdata(bench.folder / "npn_unit.txt", ["ic", "ib"])
     saturation, emission, beta, emitter = blocks.junction(data["x"], data["ic"], data["ib"],
                                                           bench.temperature, UNIT_CURRENT, rb)
