@@ -110,6 +110,10 @@ is plotted to `build/response.png`:
 
     make run
 
+From a fresh clone of commit 224c383 with an empty HOME on 8 cores, `make run`
+took 7.5 minutes (449 s, build included) and printed code 18 and 9.97 MHz at tt
+(schematic blocks with the extracted core).
+
 The tests, which `.ci/run` calls, build the co-simulation library, draw and
 extract the core, run pytest, then the drawn core's sign-off run and the whole
 circuit's, which includes the model, the logic's own testbench and reset test,
