@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/mamelo.toml
 
-.PHONY: all deps rtl layout extract test pytest signoff run crossings slow-ramp mismatch30 thd-points datasheet clean
+.PHONY: all deps rtl layout extract test pytest signoff run crossings slow-ramp mismatch30 thd-points power-codes datasheet clean
 
 all: rtl
 
@@ -65,6 +65,10 @@ mismatch30: rtl extract
 # THD against m at 1 and 5 MHz on the transistors, the points of doc/datasheet_thd.png
 thd-points: rtl extract
 	signoff sim $(OUTSIDE) thd_sweep --corner tt --out build/signoff/thd_points
+
+# supply power at codes 0 to 31, calibration idle, at typical
+power-codes: rtl extract
+	signoff sim $(OUTSIDE) power --corner tt --out build/signoff/power_codes
 
 # Datasheet plots from the whole sign-off run (build/signoff/mamelo). THD_POINTS= leaves
 # the transistor points out of the THD plot.

@@ -21,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mamelo import measure, netlist, raw  # noqa: E402
+from mamelo import measure, model, netlist, raw  # noqa: E402
 from mamelo.spice import figure_line, read_wrdata  # noqa: E402
 
 import run as settling  # noqa: E402
@@ -67,8 +67,17 @@ WINDOW_START_US = 1.0
 WINDOW_US = 2.0
 RESPONSE_STEP_NS = 0.5
 
-# .ac response: the reference at 0.5 MHz and the same span, finer
+# static search: the code settles with the ramp held in reset, then the ramp
+# runs a little longer than the sample
+RESET_US = 2.0
+RAMP_RUN_US = 4.0
+STEP_NS = 2
+CLOCK_HZ = 20e6
+SAMPLE_COUNT = 64
+
+# .ac response: the reference at 0.5 MHz, on to 1 GHz for the stopband
 AC_POINTS_PER_DECADE = 100
+AC_STOP_HZ = 1e9
 
 # search trace of the cal mode, read by mamelo/datasheet.py
 TRACE_FILE = "cal_trace.txt"
@@ -214,6 +223,64 @@ def static_body(header, env, code):
                       "+ mamelo_analog", io])
 
 
+def crossing_deck(header, env, code, levels):
+    """Static circuit at code with calibration running, started from settled levels.
+
+    The ramp is held in reset for RESET_US while the copies follow the code, then
+    released; the crossing time runs from ramp_rst to cmp, both at half vddd.
+    """
+    body = settling.charged(static_body(header, env, code), levels["src"])
+    for line, drive in (("Vcal_en cal_en_drive 0 0", "Vcal_en cal_en_drive 0 {vddd}"),
+                        ("Vramp_rst ramp_rst_drive 0 {vddd}",
+                         f"Vramp_rst ramp_rst_drive 0 pwl(0 {{vddd}} {RESET_US}u {{vddd}} "
+                         f"{RESET_US + 0.001}u 0)")):
+        if line not in body:
+            raise measure.MeasurementError(f"the static deck has no '{line}' line")
+        body = body.replace(line, drive)
+    lines = [body, *settling.initial_conditions(levels),
+             ".options method=gear reltol=1e-4",
+             ".control",
+             "save v(ramp_rst) v(cmp) v(xdut.crep) v(xdut.vthr)",
+             f"tran {STEP_NS}n {RESET_US + RAMP_RUN_US}u 0 {STEP_NS}n",
+             "wrdata crossing.txt v(ramp_rst) v(cmp) v(xdut.crep) v(xdut.vthr)",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def crossing_time(env, folder, header, code, levels):
+    """Time from the ramp's release to cmp, or None when cmp stays low to the run's end."""
+    settling.run_ngspice(folder, f"crossing_{code}", crossing_deck(header, env, code, levels))
+    data = read_wrdata(folder / "crossing.txt", ["ramp_rst", "cmp", "crep", "vthr"])
+    half = float(env["SIGNOFF_VDDD"]) / 2
+    released = measure.crossing_time(data["x"], data["ramp_rst"], half, rising=False)
+    try:
+        tripped = measure.crossing_time(data["x"], data["cmp"], half, after=released)
+    except measure.MeasurementError:
+        return None
+    return tripped - released
+
+
+def static_search(env, folder, header):
+    """The trim search of cal_sar on the static circuit, one crossing run for each step.
+
+    Returns the code, the steps as (code, crossing time, crossed) and the
+    levels of the calibrating settling run at code 16 that every step starts from.
+    """
+    levels = settling.settled_levels(folder, static_body(header, env, 16), calibrating=True)
+    sample = SAMPLE_COUNT / CLOCK_HZ
+    times = {}
+
+    def time_of(code):
+        if code not in times:
+            measured = crossing_time(env, folder, header, code, levels)
+            # no crossing within the run counts as a crossing after the sample
+            times[code] = measured if measured is not None else sample + RAMP_RUN_US * 1e-6
+        return times[code]
+
+    code, steps = model.search(time_of, sample)
+    return code, steps, levels
+
+
 def ac_deck(header, env, code, levels):
     """Static-code deck for .ac, its operating point seeded by settled levels (see run.py)."""
     body = settling.charged(static_body(header, env, code), levels["src"])
@@ -224,7 +291,7 @@ def ac_deck(header, env, code, levels):
              "let iin_dc = i(Vin_sense)",
              "echo \"iout_dc = $&iout_dc\"",
              "echo \"iin_dc = $&iin_dc\"",
-             f"ac dec {AC_POINTS_PER_DECADE} {TONES_HZ[0]:.6g} {TONES_HZ[-1]:.6g}",
+             f"ac dec {AC_POINTS_PER_DECADE} {TONES_HZ[0]:.6g} {AC_STOP_HZ:.6g}",
              "wrdata response_ac.txt i(Vload)",
              ".endc", ".end", ""]
     return "\n".join(lines)

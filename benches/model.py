@@ -3,6 +3,7 @@
 calibrated cutoff, noise, distortion and dynamic range, and the transistors' own
 trim search on the static circuit to compare with."""
 
+import pickle
 import re
 import sys
 from pathlib import Path
@@ -18,14 +19,6 @@ from mamelo.spice import figure_line, read_wrdata  # noqa: E402
 import cal  # noqa: E402
 import run as settling  # noqa: E402
 
-# static search: the code settles with the ramp held in reset, then the ramp
-# runs a little longer than the sample
-RESET_US = 2.0
-RAMP_RUN_US = 4.0
-STEP_NS = 2
-
-CLOCK_HZ = 20e6
-SAMPLE_COUNT = 64
 UNIT_CURRENT = 10e-6
 NOISE_CODE = 16
 THD_AMPLITUDES = np.round(np.arange(0.05, 0.951, 0.05), 2)
@@ -76,62 +69,6 @@ class Bench:
         if key not in levels:
             raise measure.MeasurementError(f"the settling run gave no level for {key}")
         return levels[key]
-
-
-# Transistors: the trim search on the static circuit
-
-def crossing_deck(bench, code, levels):
-    """Static circuit at code with calibration running, started from settled levels.
-
-    The ramp is held in reset for RESET_US while the copies follow the code, then
-    released; the crossing time runs from ramp_rst to cmp, both at half vddd.
-    """
-    body = settling.charged(cal.static_body(bench.header, bench.env, code), levels["src"])
-    for line, drive in (("Vcal_en cal_en_drive 0 0", "Vcal_en cal_en_drive 0 {vddd}"),
-                        ("Vramp_rst ramp_rst_drive 0 {vddd}",
-                         f"Vramp_rst ramp_rst_drive 0 pwl(0 {{vddd}} {RESET_US}u {{vddd}} "
-                         f"{RESET_US + 0.001}u 0)")):
-        if line not in body:
-            raise measure.MeasurementError(f"the static deck has no '{line}' line")
-        body = body.replace(line, drive)
-    lines = [body, *settling.initial_conditions(levels),
-             ".options method=gear reltol=1e-4",
-             ".control",
-             "save v(ramp_rst) v(cmp) v(xdut.crep) v(xdut.vthr)",
-             f"tran {STEP_NS}n {RESET_US + RAMP_RUN_US}u 0 {STEP_NS}n",
-             "wrdata crossing.txt v(ramp_rst) v(cmp) v(xdut.crep) v(xdut.vthr)",
-             ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def crossing_time(bench, code, levels):
-    """Time from the ramp's release to cmp, or None when cmp stays low to the run's end."""
-    settling.run_ngspice(bench.folder, f"crossing_{code}", crossing_deck(bench, code, levels))
-    data = read_wrdata(bench.folder / "crossing.txt", ["ramp_rst", "cmp", "crep", "vthr"])
-    half = bench.vddd / 2
-    released = measure.crossing_time(data["x"], data["ramp_rst"], half, rising=False)
-    try:
-        tripped = measure.crossing_time(data["x"], data["cmp"], half, after=released)
-    except measure.MeasurementError:
-        return None
-    return tripped - released
-
-
-def transistor_search(bench):
-    body = cal.static_body(bench.header, bench.env, 16)
-    levels = settling.settled_levels(bench.folder, body, calibrating=True)
-    sample = SAMPLE_COUNT / CLOCK_HZ
-    times = {}
-
-    def time_of(code):
-        if code not in times:
-            measured = crossing_time(bench, code, levels)
-            # no crossing within the run counts as a crossing after the sample
-            times[code] = measured if measured is not None else sample + RAMP_RUN_US * 1e-6
-        return times[code]
-
-    code, steps = model.search(time_of, sample)
-    return code, steps, levels
 
 
 # Blocks: the model's parameters
@@ -506,7 +443,7 @@ def parameters(bench, levels):
         sink_ratio_n1=sink_n1, sink_ratio_n2=sink_n2, copy_ratio=copy,
         crep=crep, ithr=currents["ithr"], rthr=vthr / currents["ithr"],
         comparator_offset=offset, comparator_delay=delay, ramp_delay=start,
-        clock_hz=CLOCK_HZ, sample_count=SAMPLE_COUNT,
+        clock_hz=cal.CLOCK_HZ, sample_count=cal.SAMPLE_COUNT,
         c1=c1, c2=c2, noise_frequencies=NOISE_FREQUENCIES, bias_noise=bias_noise,
         ground_capacitance=ground, rail_frequencies=rail_frequencies, rail_impedance=rail)
     extras = {"iref_ua": currents["iref"] * 1e6, "ithr_ua": currents["ithr"] * 1e6, "vthr_v": vthr,
@@ -526,10 +463,13 @@ def main():
     env = settling.environment("SIGNOFF_VDD", "SIGNOFF_VDDD")
     bench = Bench(env)
 
-    code_t, steps_t, levels = transistor_search(bench)
+    code_t, steps_t, levels = cal.static_search(env, bench.folder, bench.header)
     fc_t, atten_t = cal.response(env, bench.folder, bench.header, code_t, "searched")
     params, extras = parameters(bench, levels)
     code_m, fc_m = model.calibrated_cutoff(params)
+    # the corner's parameters, for model runs outside the bench
+    with open(bench.folder / "model_parameters.pickle", "wb") as file:
+        pickle.dump(params, file)
 
     for name, value in extras.items():
         print(figure_line(name, value))
@@ -548,7 +488,7 @@ def main():
     print(figure_line("fc_diff_pct", (fc_m / fc_t - 1) * 100))
     print(figure_line("fc_error_pct", abs(fc_m / fc_t - 1) * 100))
 
-    # noise at the noise bench's code, distortion and range at the model's code
+    # noise at code 16, distortion and range at the model's code
     frequencies = model.log_grid(*model.NOISE_BAND)
     total, _ = model.output_noise_density(params, NOISE_CODE, frequencies)
     (bench.folder / "model_noise.txt").write_text(

@@ -1,5 +1,6 @@
-Mamelo output noise, code 16, calibration idle
-.param code=16
+Mamelo output noise at the trim code, calibration idle
+* benches/run.py sets code: the trim search's at the corner, or the header's
+* for an `at` row
 .include $ROOT/circuit/mamelo_analog.spice
 .include $ROOT/benches/lib/supplies.spice
 .include $ROOT/benches/lib/io.spice

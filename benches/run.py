@@ -26,6 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mamelo import measure, raw  # noqa: E402
+from mamelo.spice import figure_line  # noqa: E402
 
 import post  # noqa: E402
 
@@ -35,7 +36,10 @@ RAMP_US = 10
 CAL_FROM_US = 11
 CAL_TO_US = 15
 # decks that hold only a transient, which starts from the settled levels
-TRANSIENT_BENCHES = ("thd", "thd_sweep", "step")
+TRANSIENT_BENCHES = ("thd", "thd5", "thd_sweep", "step")
+# decks whose code comes from the trim search, or from the header for an `at` row
+SEARCHED_BENCHES = ("power", "noise")
+CODES = 32
 
 
 def environment(*extra):
@@ -169,19 +173,66 @@ def initial_conditions(levels):
             if not node.endswith(".dt")]
 
 
-def seeded(env, bench):
+def header_code(header):
+    """The trim code that a `.param code=` line of the header sets, or None."""
+    values = re.findall(r"(?im)^\.param\s+code\s*=(.*)$", header)
+    if not values:
+        return None
+    codes = set()
+    for value in values:
+        try:
+            number = float(value.strip())
+        except ValueError:
+            raise measure.MeasurementError(f"the header sets code to '{value.strip()}'") from None
+        if not number.is_integer() or not 0 <= number < CODES:
+            raise measure.MeasurementError(f"the header sets code to {value.strip()}, not 0 to {CODES - 1}")
+        codes.add(int(number))
+    if len(codes) > 1:
+        raise measure.MeasurementError(f"the header sets code to {sorted(codes)}")
+    return codes.pop()
+
+
+def chosen_code(header, search):
+    """The header's code for an `at` row, else the code that search() returns."""
+    code = header_code(header)
+    return search() if code is None else code
+
+
+def searched_code(env, folder, header):
+    # cal imports this module, so it is imported here
+    import cal
+    code, steps, _ = cal.static_search(env, folder, header)
+    for trial, time, crossed in steps:
+        print(f"search step at code {trial}: {time * 1e6:.4f} us ({'crossed' if crossed else 'not crossed'})")
+    return code
+
+
+def assembled(text, header, cells, env, code=None):
+    """Body and control block of a bench deck with the header, cells and parameters in."""
+    title, _, rest = text.partition("\n")
+    circuit, control = split_control(rest)
+    # A later .param wins in ngspice, so the deck's defaults give way to the
+    # parameters that the tool sets in the header (the code of an `at` row)
+    # and to the code given here.
+    names = set(re.findall(r"(?im)^\.param\s+(\w+)\s*=", header))
+    if code is not None:
+        names.add("code")
+    for name in sorted(names):
+        circuit = re.sub(rf"(?im)^\.param\s+{name}\s*=.*$", f"* {name} is set above", circuit)
+    lines = [f"* {title}", header]
+    if code is not None:
+        lines.append(f".param code={code}")
+    body = "\n".join([*lines, cells, circuit, *parameters(env)])
+    return body, control
+
+
+def seeded(env, bench, code=None):
     """The bench deck with header, cells, parameters, operating-point seeds and input level."""
     folder = Path(env["SIGNOFF_DIR"])
     text = expand(ROOT / "benches" / f"{bench}.sp")
-    title, _, rest = text.partition("\n")
-    circuit, control = split_control(rest)
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
-    # A later .param wins in ngspice, so the deck's defaults give way to the
-    # parameters that the tool sets in the header (the code of an `at` row).
-    for name in re.findall(r"(?im)^\.param\s+(\w+)\s*=", header):
-        circuit = re.sub(rf"(?im)^\.param\s+{name}\s*=.*$", f"* {name} is set by the header", circuit)
-    body = "\n".join([f"* {title}", header, cells, circuit, *parameters(env)])
+    body, control = assembled(text, header, cells, env, code)
     levels = settled_levels(folder, body)
     body = charged(body, levels["src"])
     seeds = initial_conditions(levels) if bench in TRANSIENT_BENCHES else nodesets(levels)
@@ -189,12 +240,19 @@ def seeded(env, bench):
 
 
 def main(bench):
-    env = environment()
+    searched = bench in SEARCHED_BENCHES
+    env = environment(*(("SIGNOFF_VDD", "SIGNOFF_VDDD") if searched else ()))
     folder = Path(env["SIGNOFF_DIR"])
-    output = run_ngspice(folder, bench, seeded(env, bench))
+    code = None
+    if searched:
+        header = Path(env["SIGNOFF_HEADER"]).read_text()
+        code = chosen_code(header, lambda: searched_code(env, folder, header))
+    output = run_ngspice(folder, bench, seeded(env, bench, code))
     for line in output.splitlines():
         if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$", line):
             print(line.strip())
+    if code is not None:
+        print(figure_line("code", code))
     if bench in post.BENCHES:
         post.BENCHES[bench](folder, folder / f"{bench}.sp")
 

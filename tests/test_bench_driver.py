@@ -90,3 +90,101 @@ def test_initial_conditions_skip_thermal_nodes():
 def test_with_no_control_block_the_deck_is_refused():
     with pytest.raises(MeasurementError, match="control"):
         run.split_control(DECK)
+
+
+# Code of the power and noise benches
+
+HEADER = """* tt
+.temp 27
+.param vdd=3.3
+.param vddd=1.2
+.param codes=5
+"""
+
+BENCH_DECK = """Mamelo bench
+.param code=16
+.param m=0.3
+Xdut vdd vddd 0 iin iout trim4 trim3 trim2 trim1 trim0 cal_en ramp_rst cmp bias_ok mamelo_analog
+.control
+op
+.endc
+"""
+
+
+def test_header_code_reads_the_row_code():
+    assert run.header_code(HEADER + ".param code=8\n") == 8
+    assert run.header_code(".PARAM CODE = 31\n" + HEADER) == 31
+    assert run.header_code(HEADER + ".param code=0\n.param code=0\n") == 0
+
+
+def test_header_without_code_gives_none():
+    # vdd, vddd and a parameter whose name only starts with the word set no code
+    assert run.header_code(HEADER) is None
+    assert run.header_code("") is None
+
+
+@pytest.mark.parametrize("value", ["abc", "", "1.5", "32", "-1", "{code}"])
+def test_garbled_header_code_fails(value):
+    with pytest.raises(MeasurementError, match="code"):
+        run.header_code(HEADER + f".param code={value}\n")
+
+
+def test_two_header_codes_fail():
+    with pytest.raises(MeasurementError, match=r"\[8, 24\]"):
+        run.header_code(HEADER + ".param code=24\n.param code=8\n")
+
+
+def test_header_code_wins_and_no_search_runs():
+    calls = []
+
+    def search():
+        calls.append(True)
+        return 21
+
+    assert run.chosen_code(HEADER + ".param code=8\n", search) == 8
+    assert calls == []
+
+
+def test_without_header_code_the_search_picks_it():
+    calls = []
+
+    def search():
+        calls.append(True)
+        return 21
+
+    assert run.chosen_code(HEADER, search) == 21
+    assert calls == [True]
+
+
+def test_garbled_header_code_fails_before_any_search():
+    def search():
+        raise AssertionError("the search ran")
+
+    with pytest.raises(MeasurementError):
+        run.chosen_code(HEADER + ".param code=x\n", search)
+
+
+def test_given_code_replaces_the_deck_default():
+    body, control = run.assembled(BENCH_DECK, HEADER, "* cells", {}, code=18)
+    assert not re.search(r"(?m)^\.param code=16", body)
+    # the code comes before the circuit, and the deck's other parameters stay
+    assert body.index(".param code=18") < body.index("Xdut")
+    assert ".param m=0.3" in body
+    assert control.startswith(".control")
+
+
+def test_header_code_replaces_the_deck_default():
+    body, _ = run.assembled(BENCH_DECK, HEADER + ".param code=0\n", "* cells", {})
+    assert re.findall(r"(?m)^\.param code=.*$", body) == [".param code=0"]
+
+
+def test_without_a_code_the_deck_keeps_its_own():
+    body, _ = run.assembled(BENCH_DECK, HEADER, "* cells", {})
+    assert re.findall(r"(?m)^\.param code=.*$", body) == [".param code=16"]
+
+
+@pytest.mark.parametrize("bench", run.SEARCHED_BENCHES)
+def test_searched_decks_set_no_code_of_their_own(bench):
+    text = run.expand(run.ROOT / "benches" / f"{bench}.sp")
+    assert "Xdut" in text
+    assert not re.search(r"(?im)^\s*\.param\s+code\s*=", text)
