@@ -2,16 +2,14 @@
 .subckt dac vdd vss iref b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 i01 i02 i03 id iu hold_b en
 
 * Every nmos copy is built from 1u/8u fingers, one finger per LSB (Iref 0.3/31 = 0.194 uA).
-* The master runs at a quarter of the core current to save supply current; its noise
+* The master runs at a sixth of the core current to save supply current. Its noise
 * and the array's sit under the copy gate filter once calibration is idle.
 * bb4..bb0 are left unconnected because an unselected bit is simply opened.
 
 * input diode
-* 31/0.3 = 103.3 fingers, cascoded so its VDS matches every copy.
-* The cascode is self-biased: iref is the cascode gate line and XRin drops
-* 0.64 V (32 kohm at 20 uA) to the gate line ngate, which puts nin near 0.6 V.
-* A separate vcasn leg fed from iref formed only after iref had charged to
-* 1.6 V, and the array then pulled gline to 0.05 V at power-up.
+* 31/0.3 = 103.3 fingers, cascoded so its VDS matches every copy
+* iref is the cascode's gate and XRin drops 0.64 V (32 kohm) to ngate, so the
+* cascode forms together with iref at power-up.
 XRin iref ngate vss rppd w=1u l=123u b=0
 XMNin nin ngate vss vss sg13_hv_nmos w=103.3u l=8u ng=104 ad=35.1p as=35.1p pd=209u ps=209u
 XMCin ngate iref nin vss sg13_hv_nmos w=103.3u l=1u ng=104 ad=35.1p as=35.1p pd=209u ps=209u
@@ -52,9 +50,7 @@ XMPcm gline vcasp dm vdd sg13_hv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=40.7u p
 * output copies
 * i01, i02 and i03 are six times the master (60 uA at k = 1), id equals it for
 * the sink master, iu is four times it for the vl rail.
-* id sits on gline, not glf, so the core's sinks are on before the other copies
-* conduct. Their gate filter holds 5 pF that id must charge, and a copy into n2
-* ahead of them let n2 rise until Qo took about beta times I02 (555 uA at tt).
+* id sits on gline, not glf, so the core's sinks come on before I02 reaches n2.
 XRi01 vdd si01 vss rppd w=3u l=24u b=0
 XMPi01 di01 glf si01 vdd sg13_hv_pmos w=120u l=2u ng=12 ad=40.8p as=40.8p pd=240.7u ps=240.7u
 XMPci01 i01 vcasp di01 vdd sg13_hv_pmos w=120u l=1u ng=12 ad=40.8p as=40.8p pd=240.7u ps=240.7u
@@ -76,19 +72,13 @@ XMPiu diu glf siu vdd sg13_hv_pmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u p
 XMPciu iu vcasp diu vdd sg13_hv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
 
 * copy gate filter, 40 kHz, shorted while hold_b is low (calibration) so the copies follow the code.
-* It removes the noise of iref, the finger array and the master from every copy
-* but id, whose noise the sink gate filter cuts at 0.3 MHz.
+* It keeps the noise of iref, the finger array and the master off every copy but id.
 XRgf gline glf vss rppd w=0.5u l=770u b=0
 XCgf glf vdd cap_cmim w=81.6u l=81.6u
 XMgf gline hold_b glf vdd sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 * slow short until en
-* While the bias is not valid (en, the PTAT's ok, low) XMgw joins glf to gline
-* through XRgw, 150 kohm against the 10 pF of XCgf, so the copies follow the
-* master 1.5 us late, and the core's sinks, whose gate filter id charges from
-* gline, are on before them. With glf shorted to gline from power-up, I02
-* flowed into n2 while the sink gate still charged and iout reached 808 uA at
-* tt (cal bench, 10 us ramp). Once en is high glf is filtered, and XMgf shorts
-* it during calibration.
+* Until en (the PTAT's ok) rises, glf follows gline through 150 kohm, 1.5 us
+* behind, so the core's sinks come on before the copies.
 XMgw gline en ngw vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XRgw ngw glf vss rppd w=0.5u l=290u b=0
 
@@ -97,10 +87,8 @@ XRgw ngw glf vss rppd w=0.5u l=290u b=0
 * degenerated sources keep 0.24 V across them at code 31 and slow_cold.
 XMNbias vcasp ngate vss vss sg13_hv_nmos w=6.44u l=8u ng=1 ad=2.19p as=2.19p pd=13.6u ps=13.6u
 XMPbias vcasp vcasp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 1 pF holds vcasp when the cascode sources jump at a code step. Without it the weak
-* bias leg let i03, close to its headroom limit, take 200 ns to settle.
-* It returns to vss so that the pmos cascodes are already on when the master
-* starts. Returned to vdd it held vcasp near vdd for 1 us, and gline fell to vss.
+* 1 pF holds vcasp through a code step. It returns to vss so that the pmos
+* cascodes are already on when the master starts.
 XCvcasp vcasp vss cap_cmim w=25.8u l=25.8u
 
 * wire estimates

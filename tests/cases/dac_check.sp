@@ -31,9 +31,9 @@ tran 1n 8u
 meas tran i01_code0 find i(v01) at=1.9u
 meas tran i01_code31 find i(v01) at=3.9u
 meas tran i01_code16 find i(v01) at=7.9u
-let k_code0 = i01_code0/40u
-let k_code16 = i01_code16/40u
-let k_code31 = i01_code31/40u
+let k_code0 = i01_code0/60u
+let k_code16 = i01_code16/60u
+let k_code31 = i01_code31/60u
 print k_code0 k_code16 k_code31
 
 * spread of the five outputs at each code
@@ -45,11 +45,11 @@ foreach time 1.9u 3.9u 7.9u
   meas tran id_now find i(vd) at=$time
   meas tran iu_now find i(vu) at=$time
   let outs = vector(5)
-  let outs[0] = i01_now
-  let outs[1] = i02_now
-  let outs[2] = i03_now
+  let outs[0] = i01_now/6
+  let outs[1] = i02_now/6
+  let outs[2] = i03_now/6
   let outs[3] = id_now
-  let outs[4] = iu_now
+  let outs[4] = iu_now/4
   let spread = 100*(vecmax(outs)-vecmin(outs))/mean(outs)
   if spread > spread_pct
     let spread_pct = spread

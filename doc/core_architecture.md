@@ -1,218 +1,160 @@
-# Core architecture for the noise row
+# Core architecture
 
-This core is built on a branch of its own and is not in the release, because it
-does not start at every corner (design notes, "A core for the noise row, not in
-this release"). Its review is R24 to R33 of the design review.
+The release's filter core runs every translinear junction at 60 uA (k = 1) on
+C1 = 36 and C2 = 18 units of the 31.1 um cap_cmim square. It is the netlist
+circuit/biquad_core.spice, drawn by layout/biquad_core.py and extracted with
+capacitance only by `make extract`, and every bench simulates that extraction.
+Its cascodes, sinks, vl rail, cascode gate stack and ramp copy sit in the bias
+block (circuit/biquad_bias.spice), which is a schematic.
 
-The filter keeps the low-pass biquad of the log-domain state-space synthesis
+The core keeps the low-pass biquad of the log-domain state-space synthesis
 (Drakakis, Payne and Toumazou, Section V-A) and its ground-referenced u1 loop
-(design notes, "The u1 subcircuit on a single supply"). What changes is where
-the current goes. Every core current except the input and output devices is
-raised by 1.5 and the capacitors with it, F's emitter is sunk by a copy of D1
-instead of a MOS sink, and the gate lines of the dac copies and of the sinks are
-low-pass filtered whenever calibration is idle. The noise row asks for 21.3 nA
-and we aim at 19 nA (47 dB). The prototype on this branch gives 19.72 nA
-(46.65 dB) at 1.934 mW, so it meets the row but not yet the 19 nA aim. The last
-section lists the steps that close the gap and what they cost.
+(design notes, "The u1 subcircuit on a single supply"). Against the first
+cut's 40 uA core, three things changed. Every core current except the input and
+output devices was raised by 1.5 and the capacitors with it, which keeps w0,
+Q = 0.707 and unity gain. F's emitter is sunk by Tf, a copy of D1, instead of a
+MOS sink. And the gate lines of the dac copies and of the core's sinks are
+low-pass filtered whenever calibration is idle. All three serve the noise row,
+which the first cut missed by 1.5 dB.
 
-Every figure below is from the schematic at tt unless it says otherwise, with
-the noise summed from each device's own components (the totals that ngspice
-prints for PSP and r3_cmc devices are too large).
-
-## Why the core current has to rise
+## Why the core current had to rise
 
 A core junction at current I adds output noise near D sqrt(2q/I) times its
-transfer. With the capacitors fixed, u1 = Id = IC1 = IC2 and I01 I02 = u1 Id
-are fixed by w0 and Q, so Q1, Q2, Ta and Tx are fixed, and so is the product
-that sets Q01 and Q02. In the first cut these eight junctions gave 257 nA2, the
-input and output devices 125 nA2 and the other four loop junctions 124 nA2,
-which is already 506 nA2 (22.5 nA) with every bias noiseless, against 361 nA2
-for 19 nA. Only a larger core current on larger capacitors lowers all of them
-at once. Scaling by a factor a divides the scaled part by a and costs about
-200 uA per unit of a, so the factor is set by the power budget.
+transfer. With the capacitors fixed, w0 and Q fix u1, Id, IC1 and IC2, and the
+product I01 I02 with them, so the core junctions cannot be made quieter one at
+a time. In the first cut they alone gave 21.8 nA (design notes, "A core for the
+noise row"), against 21.3 nA for the whole row. Only a larger core current on
+larger capacitors lowers all of them at once, and it costs supply current in
+every scaled branch, so the factor of 1.5 was set by the power row.
 
 ## Blocks and currents
 
-The core runs at 60 uA at k = 1 (k = 0.70 + 0.60 code/31), on C1 = 36 and
-C2 = 18 units of the 31.1 um cap_cmim square, which keeps w0, Q = 0.707 and
-unity gain. Every junction at 60 uA is six Nx=1 units (10 uA a unit, as
-before), and Qin and Qo at D = 20 uA stay at four.
+Every junction at 60 uA is six Nx=1 units (10 uA a unit, as in the first cut).
+Qin and Qo at D = 20 uA stay at four units. The dac's master runs at
+k Iref/2 = 10 uA with k = 0.70 + 0.60 code/31, and every copy is a multiple of
+it.
 
-| Branch | Current at k = 1 | Source | Junctions |
+| Branch | Current at k = 1 | Source or sink | Junctions |
 |---|---|---|---|
 | Qin, Qo | D = 20 uA each | input, output | 4 units each |
-| Q01, I01 | 60 uA | dac i01, copy of 1.5 masters | 6 units |
-| Q02, I02 | 60 uA | dac i02 | 6 units |
-| D1 to D3, I03 | 60 uA | dac i03 | 6 units each |
-| Q1, IC1 = u1 | 60 uA | vdd through Mc1 and the ramp diode | 6 units |
-| Q2, Ta, IC2 = Id | 60 uA | vdd through Mta | 6 units each |
-| F, Tf, If = I03 | 60 uA | vdd through Mf, sunk by Tf | 6 units each |
-| Tx, u1 | 60 uA | node n1 | 6 units |
-| sink under n1 | I01, 60 uA | Ms1, 30u/4u, 1.56 kohm | |
-| sinks under n2 | Id + I02, 120 uA | Ms2a and Ms2b | |
-| sink master | k x 10 uA | dac id (a quarter of the master), Ms0 5u/4u | |
-| dac master | 2 k Iref = 40 uA | unchanged | |
-| dac iu | 40 uA | unchanged (vl rail) | |
+| Q01 | I01 = 60 uA | dac i01, six times the master | 6 units |
+| Q02 | I02 = 60 uA | dac i02, six times the master | 6 units |
+| D1 to D3 | I03 = 60 uA | dac i03, six times the master | 6 units each |
+| Q1 | IC1 = u1 = 60 uA | vdd through Mc1 and the ramp copy's diode Mcp | 6 units |
+| Q2, Ta | IC2 = Id = 60 uA | vdd through Mta | 6 units each |
+| F, Tf | If = I03 = 60 uA | vdd through Mf, sunk by Tf | 6 units each |
+| Tx | u1 = 60 uA | from node n1 | 6 units |
+| sink under n1 (Ms1) | I01 = 60 uA | 30u/4u, 1.56 kohm | |
+| sinks under n2 (Ms2a, Ms2b) | Id + I02 = 120 uA | 30u/4u each, 1.56 kohm each | |
+| sink master (Ms0) | 10 uA | dac id, equal to the master, 5u/4u, 9.36 kohm | |
+| vl rail sense Qr | 40 uA | dac iu, four times the master | 4 units |
+| vl rail shunt Qs | 80 uA | Qr and the core's emitter currents | 4 units |
 
-Tf has its base on D1 and its collector on xl. It copies D1's current into F,
-so a change of D1's voltage moves F's by the same amount, and D1 drops out of
-the loop (0.03 nA in the prototype). The noise of the stack current now enters
-u1 twice instead of three times. Tf adds its own share, so the loop still has
-six shares (D2, D3, Ta, F, Tf, Tx), and the MOS sink under xl is gone.
+Tf has its base on D1 (node s1) and its collector on xl. It copies D1's current
+into F, so D1's noise cancels in the loop, and the stack current's noise enters
+u1 twice instead of three times.
 
-Both gate lines get an RC filter that a switch shorts while cal_en is high:
-the copies' gate line in the dac (400 kohm rppd, 10 pF to vdd, 40 kHz, PMOS
-switch on cal_en_hb) and the sinks' gate line in the bias block (104 kohm,
-5 pF to vss, 0.3 MHz, NMOS switch on cal_en). During the search every copy
-follows a code step as before. Once calibration ends, the noise of iref, the
-PTAT, the dac's finger array, its master and the sink master sits below the
-band. Common-mode bias noise also cancels at low frequency, because the gain
-is I01 I02/I03^2 at dc.
+## Gate-line filters
 
-## Noise budget
+Both gate lines carry an RC filter that a switch shorts during calibration, so
+that every copy follows a code step as before. The switches are driven at vdd
+level (cal_en_h and the PTAT's ok).
 
-Measured with the noise bench at tt, code 16, calibration idle, on the first
-cut and on the prototype (schematic).
+| Line | Block | Filter | Corner | Shorted |
+|---|---|---|---|---|
+| copies' gate line glf (i01, i02, i03, iu) | dac | 400 kohm rppd, 10 pF to vdd | 40 kHz | while ok and cal_en are both high (filt_b low) |
+| sinks' gate line sg | bias | 104 kohm rppd, 5 pF to vss | 0.3 MHz | from power-up until ok, and while cal_en is high (hold) |
 
-| Contribution | First cut (nA) | Prototype (nA) | Prototype (nA2) |
-|---|---|---|---|
-| Qo | 8.21 | 8.13 | 66.0 |
-| Qin | 7.59 | 7.36 | 54.2 |
-| Q01 | 6.98 | 5.54 | 30.7 |
-| Q2 | 7.05 | 5.50 | 30.3 |
-| Q02 | 5.96 | 4.78 | 22.8 |
-| Q1 | 5.53 | 4.43 | 19.6 |
-| u1 loop (six shares) | 13.66 | 10.62 | 112.8 |
-| dac i01 own (resistor, PMOS) | 5.08 | 4.03 | 16.2 |
-| dac i03 own | 7.06 | 3.70 | 13.7 |
-| dac i02 own | 4.06 | 3.18 | 10.1 |
-| dac common, PTAT, id copy | 7.08 | 1.22 | 1.5 |
-| sinks and their filter | 4.92 | 3.11 | 9.7 |
-| other | 1.14 | 1.18 | 1.4 |
-| total | 25.38 | 19.72 | 389 |
+Until ok rises, glf also follows the master's gate line through 150 kohm, which
+with the 10 pF puts the copies 1.5 us behind the master. The dac's id output sits
+on the unfiltered line, so the sink master leads, and its noise is cut by the
+sinks' filter instead. Once calibration ends, the noise of iref, the PTAT, the
+dac's finger array, its master and the sink master sits below the band.
+Common-mode bias noise also cancels at low frequency, because the gain is
+I01 I02/I03^2 at dc.
 
-The loop's six junctions are 4.3 to 4.4 nA each at 60 uA against 5.6 nA at
-40 uA. Q2 and Q01 fell by more than the square root of 1.5 (49.7 to
-30.3 nA2), Qin and Qo did not move, as expected. The intermediate run with the
-filters and Tf at the old currents gave 23.59 nA.
+## Noise and power
 
-## Power budget
+The noise row asks for 46 dB (21.3 nA). The noise bench gives 19.82 nA
+(46.61 dB) at tt and code 16 (README, "Results", extracted core). The model
+splits the same case by device (design notes, "The model"). Qo and Qin lead
+with 7.9 and 7.2 nA, Q01, Q2, Q02 and Q1 follow with 4.3 to 5.3 nA each, then
+the dac's i01 and i03 copies (4.9 and 4.6 nA) and the u1 loop's five active
+junctions (4.1 to 4.2 nA each).
 
-| Branch at 3.3 V, 27 C | First cut (uA) | Prototype (uA) |
-|---|---|---|
-| i01, i02, i03 | 120 | 180 |
-| IC1, IC2, If | 120 | 180 |
-| dac id (sink master) | 40 | 10 |
-| everything else (PTAT, dac master and input, iu, cascode gate stack, output) | 215 | 215 |
-| total, power bench | 495.1 | 585.7 |
-| power | 1.634 mW | 1.934 mW |
-
-There is 20 uA left under 2.0 mW.
+At k = 1 the core's six 60 uA branches (the three dac copies and IC1, IC2 and
+If through their cascodes) take 360 uA from vdd, and the dac's id and iu take
+50 uA more. The power bench gives 1.91 mW at code 16, and the power deck
+settled at code 18, the code that the search finds at tt, gives 1.96 mW
+(design notes, "The 60 uA core in the release"). Every dac copy scales with k,
+so the power rises with the code, and a part whose search ends high in the
+range draws more. The power over the codes that mismatch samples reach is not
+recorded yet.
 
 ## Calibration
 
-The ramp current is still IC1/50 from Q1's collector, so it grew with the
-core. Crep grew with C1 (2 to 3 units), so the ramp slope, Vthr = Iptat Rthr and
-the crossing time at a given k are unchanged, and Rthr/Rptat (84 units) still
-centres the search. The crossing time tracks Crep/IC1, and the cutoff tracks
-sqrt(u1 Id)/sqrt(C1 C2), so the two still share the unit capacitor and Q1's own
-current. The untrimmed cutoff at code 16 is 9.62 MHz with a gain of -0.16 dB
-and 19.65 uA out (ac bench, tt, schematic), inside the trim range.
+The ramp current is IC1/50, copied from Q1's collector by Mcp and Mcq while
+cal_en is high. Crep grew with C1 (2 to 3 units), so the crossing time tracks
+Crep/IC1 while the cutoff tracks sqrt(u1 Id)/sqrt(C1 C2), and the two still
+share the unit capacitor and Q1's own current.
 
-The cal bench was not run on the prototype. The filters add one event to the
-sequence: when cal_en falls, both switches open and inject charge onto the
-filter capacitors. The lines return to the master's level through the filter
-resistors within a few time constants (4 us for the copies), so the filter
-carries a small common-mode current step for some microseconds after done
-rises. Its size has to be measured on the cal bench.
+Rthr is 80 units of the rppd that makes Rptat (5 units), 16 Rptat. The drawn
+core's coupling puts 4.69 pF on crep at tt, above the 4.35 pF of its three
+units, and with the schematic tree's 84 units the ramp crossed 9 to 12% late at
+every corner (design notes, "The 60 uA core, second round"). 77 units then put
+the search at code 18 at tt. The stiff vl rail took 4% off the cutoff that a
+given trim current gives (untrimmed at code 16, 9.59 MHz became 9.19 MHz at
+tt, ac bench, extracted core), and the search, which sees only the ramp, does
+not follow the rail. With 80 units the search ends at code 20 at tt, 31 at
+slow_cold and 11 at fast_hot (design notes, "The stiff vl rail").
 
-## Headroom and VCE
+The filters add one event to the sequence. When cal_en falls, both switches open
+and inject charge onto the filter capacitors, and the lines return through the
+filter resistors. 1.5 us after done the output still lay 0.9% above its settled
+level at tt and slow_cold (design notes, "The 60 uA core in the release").
 
-At tt (settled levels of the prototype's noise run) every core node sits where it did:
-n1 and n2 at 0.67 V, i01 and i02 at 1.40 V, i03 at 2.17 V, xh at 1.45 V. The
-i03 copy keeps 0.38 V across its PMOS and 0.63 V across its cascode, with
-0.12 V on its resistor. The sinks keep 0.59 V with 0.09 V on their resistors.
-VCE at tt: Q1 0.36 V, F 0.33 V, Qo 0.45 V, Ta 0.54 V, Tx 0.67 V, the diodes
-0.72 V, Q2 0.78 V.
+## Headroom
 
-| Case | Result |
-|---|---|
-| slow_cold, code 0 | starts, 23.8 nA. VCE of F 0.16 V, Ta 0.23 V, Q1 0.41 V, Qo 0.44 V; vcg4 at the 3.0 V rail and vl at 0.52 V |
-| slow_cold, code 31 | does not start, see below |
-| fast_hot, code 31 | does not start, n1 at 0.08 V when the solver stopped at 12.5 us (Q1) |
-| fast_hot, code 0 | not finished within this work |
-
-F and Ta are in saturation at slow_cold. This is not new with the prototype:
-Mf takes its gate from vcg3, three VBE up, so F's collector sits one VGS under
-it (1.05 V at tt, 0.96 V at slow_cold) while F's emitter is one VBE up, and
-vcg4, which biases Mta, runs into vdd at 3.0 V. Both are collector cascodes, so
-they can be fixed in the bias block: Mf and Mc1 need a gate one VBE higher (a
-fourth VBE on the gate stack) or a lower VGS, and Mta needs a gate that stays
-under vdd by 0.3 V at slow_cold. The gate stack is being reworked elsewhere, and
-it has to provide these two levels. No npn13G2 in the prototype's core sees
-more than 1.06 V (Q2 at slow_cold) at the levels measured.
+The core's nodes stack in VBE steps above vss. vl, n1, n2 and xl sit one VBE
+up, iin, i01, i02 and xh two, and i03 three. Mc1, Mco and Mf take their gate
+from vcg3 (three VBE), so Q1, Qo and F keep two VBE less one VGS. These
+cascodes are 40u/0.5u, wide enough that their VGS stays near threshold. Mta's
+gate vcg4 sits one VGS above vcg3 and runs into vdd at slow_cold, where no NMOS
+cascode gate fits under 3.0 V, so Ta has the least room there. The largest VCE
+and the rows that depend on it are in the README's "Results" and the design
+notes' "Crossings".
 
 ## Start-up
 
-The u1 loop has a second stable state. If IC2 is missing, Ta's emitter rises,
-F follows, and Tx turns fully on and pulls node n1 to ground. Q01 then pulls
-Q2's base down, so IC2 stays at zero. The loop makes u1 = I03^2/IC2 and
-nothing limits it.
+The u1 loop can hold a second state. If IC2 is missing, Ta's emitter rises, F
+follows, Tx turns fully on and pulls n1 to ground, and Q01 then pulls Q2's base
+down, so IC2 stays at zero. The loop makes u1 = I03^2/IC2 and nothing limits
+it. The no-start cases first seen on the 60 uA core were power-up transients
+that had stopped in the simulator, and the extracted core starts at every corner
+and every crossing (design notes, "The 60 uA core, second round" and
+"Crossings").
 
-The prototype fell into this state twice. With a 4 us filter on both gate lines
-(noise bench, tt) n1 settled at 0.05 V with xl at 0.88 V. With the sink
-filter at 0.5 us the tt run starts, but at slow_cold and code 31 (noise
-bench) the sink line still came up after the dac copies,
-n1 fell to 0.05 V at 15 us and the solver stopped at 19 us. At fast_hot and
-code 31 n1 was at 0.08 V when the solver stopped at 12.5 us. The first cut's loop has
-the same second state, and nothing in it keeps the circuit out of it other
-than the order in which the sinks and the dac copies come up.
+What keeps the core out of that state at power-up is the order in which the
+bias comes up. The sinks must lead the copies into n1 and n2. The sink master
+id sits on the unfiltered gate line, the hold shorts the sinks' filter until ok,
+and the copies follow the master through the 1.5 us slow path. That choice came
+from four variants run on the cal bench (design notes, "The 60 uA core in the
+release"). A junction from xh onto n1 was tried as a start-up aid and broke the
+settling runs at fast_hot, so it was left out. No bench yet starts the loop from
+IC2 at zero, and on the 1 ms supply ramp iout still overshoots while i03 is
+short of headroom (design notes, "Calibration on the 1 ms ramp"). Both are
+listed as open.
 
-The fix must not rest on that order. Two ways are open, and neither is built
-yet:
-- The filter switches stay closed from power-up until done, not only while
-  cal_en is high. The sinks and the copies then come up together as in the
-  first cut. This needs done (or a latched "calibrated" bit) at vdd level
-  through one more lvlup.
-- A clamp that keeps IC2 from reaching zero, for example a diode-connected unit
-  from xh to i01, which conducts only when xh climbs a VBE above Q2's base and
-  then feeds Q2's base. It must be checked against the thd row, since xh moves
-  with the signal.
+## More noise margin
 
-A start-up bench must then run from the zero state and with the supply ramps of
-the cal bench at every corner and at codes 0 and 31.
+None of these steps is built or run. They are where the margin would come from
+if the noise row had to be held with more room.
+- D1 to D3 and i03 at a higher current, with F and Tf left at 60 uA.
+- The sinks' filter at 40 kHz, once start-up no longer rests on the sinks
+  leading.
+- i01 and i02 on their own gate line with more degeneration. They sit two VBE
+  up and have the room, while i03, three VBE up, limits every copy on the shared
+  line.
 
-## Closing the gap to 19 nA
-
-The prototype is 28 nA2 over 361 nA2. These steps were worked out from the
-prototype's components and are not yet run:
-
-| Step | Saving (nA2) | Supply current |
-|---|---|---|
-| D1 to D3 and i03 at 100 uA (10 units each, F and Tf stay at 60 uA) | 20 | +40 uA |
-| dac master and finger array at a quarter (finger array of 1u/8u fingers, four times as many in MNin) | 0 | -30 uA |
-| sink line filter at 40 kHz, once start-up no longer depends on it | 5 | 0 |
-| i01 and i02 on their own gate line with 0.4 V of degeneration (they sit two VBE up and have the room) | 15 | +10 uA |
-| total | 40, to 349 nA2 (18.7 nA) | 606 uA, 2.0 mW |
-
-The dac copies are limited by i03. Its node sits three VBE up (2.5 V at
-slow_cold), so its copy keeps only 0.13 V of degeneration, and the copies on the
-shared gate line must match it. Since every gate line is filtered, a second
-master line adds no noise of its own, which is what makes the last step cheap.
-Power is then at the limit, so the vl rail (iu 40 uA, bleeder 23 uA) and the
-cascode gate stack (40 uA) are the only places left for margin.
-
-## What was run
-
-| Circuit | Bench, corner | Result |
-|---|---|---|
-| first cut | noise, power, tt | 25.38 nA, 44.46 dB, 1.634 mW |
-| Tf and both filters at 4 us, old currents | noise, tt | no start-up, n1 at 0.05 V |
-| Tf, sink filter at 0.5 us, old currents | noise, power, tt | 23.59 nA, 45.10 dB, 1.634 mW |
-| prototype | noise, power, ac, tt | 19.72 nA, 46.65 dB, 1.934 mW, gain -0.16 dB, fc 9.62 MHz at code 16 |
-| prototype | noise, slow_cold, code 0 | 23.83 nA, 45.01 dB |
-| prototype | noise, slow_cold, code 31 | no start-up |
-| prototype | noise, fast_hot, code 31 | no start-up |
-
-Not run on the prototype: cal, step, thd, drift, mismatch, the stopband sweep,
-fast_hot, and the loop and start-up benches.
+Each costs supply current, and the power at the code found at tt is already
+within 0.04 mW of the 2.0 mW row.

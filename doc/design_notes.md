@@ -190,16 +190,47 @@ can hold bias_ok low for good. The checks need wider margins.
 
 ## Notes from the block checks
 
-These come from each block's own test deck in tests/cases, run by hand with the
-kit's models at tt, slow_cold and fast_hot.
+These come from each block's own test deck in tests/cases, run by hand with
+`ngspice -b` and the kit's models at tt, slow_cold and fast_hot (schematic).
 
-- The dac draws 63 uA idle at code 16 and 75 uA at code 31, against 50 uA in the
-  plan. Its outputs match within 0.56% and settle to 0.2% in 62 ns or less.
-- The comparator's input pair loads Crep with about 67 fF (2.3% of Crep). Its
-  delay is 10.8 to 12.4 ns and its systematic offset under 1.03 mV at the three
-  corners. When cal_en rises, cmp glitches high for about 6 ns while the ramp is
-  still held in reset, and the 20-cycle wait hides it.
+- The dac of this release, on a copy of its check deck with the kit's corner
+  libraries, one run per corner. The deck itself still divides I01 by the first
+  cut's 40 uA and compares the five outputs as if they were equal, so the copy
+  reads k as I01 over 60 uA and takes each output against its share of the
+  master (i01 to i03 over six, iu over four). k reads 0.698, 1.005 and 1.284 at
+  codes 0, 16 and 31 at tt, against 0.700, 1.010 and 1.300 by design. At
+  slow_cold and fast_hot codes 0 and 16 read within 0.001 of that and code 31
+  reads 1.275 and 1.288. Over the three codes the outputs agree within 0.98%
+  at tt, 1.16% at slow_cold and 1.12% at fast_hot. After a step from code 15
+  to 16, with the copy filter shorted as during calibration, every output is
+  within 0.2% of its final value after 0.74, 0.69 and 0.73 us (id, on the
+  unfiltered gate line, after 0.56 to 0.69 us). Besides its outputs the block
+  draws 31.5 to 31.6 uA from vdd at code 16 and 34.4 to 34.5 uA at code 31, the
+  deck's 20 uA reference included.
+- The comparator and the level shifter have not changed since the first cut,
+  and their figures come from its runs. The comparator's input pair loads Crep
+  with about 67 fF (1.5% of this release's three Crep units). Its delay is 10.8
+  to 12.4 ns and its systematic offset under 1.03 mV at the three corners. When
+  cal_en rises, cmp glitches high for about 6 ns while the ramp is still held
+  in reset, and the 20-cycle wait hides it.
 - The level shifter switches in 0.3 to 1.5 ns with 50 fF at every corner.
+
+## The dac's cascode line
+
+The dac's pmos cascodes take their gate vcasp from a 1u/8u diode on a leg at
+Iref/16. In the first cut that leg was too weak for a code step. The cascode
+sources jump at each step and pull vcasp with them, and i03, close to its
+headroom limit, took 200 ns to settle (the run is not recorded). Fix: 1 pF
+(XCvcasp) holds vcasp.
+
+In the first cut that capacitor returned to vdd. On the 60 uA tree it then
+held vcasp near vdd for 1 us at power-up, and gline fell to vss (the run is
+not recorded either). The capacitor now returns to vss, so the pmos cascodes
+are already on when the master starts.
+
+The dac's other power-up faults, the late vcasn leg and the order of id against
+the copies, are in "The 60 uA core, second round" and "The 60 uA core in the
+release".
 
 ## Run times
 
