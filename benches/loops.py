@@ -25,7 +25,7 @@ import run  # noqa: E402
 LOOPS = {
     "vl": ("biquad_bias", "Xrail", 3, "xdut.xcorebias"),
 }
-SWEEP = "dec 20 1k 10g"
+SWEEP = "dec 20 1 10g"
 
 
 def injections(name, path):

@@ -32,6 +32,13 @@ def thd(folder, deck):
     print(figure_line("vce_max_v", value))
 
 
+def thd5(folder, deck):
+    names, data = raw.read_raw(folder / "thd5.raw")
+    time = raw.vector(data, "time")
+    iout = raw.vector(data, "i(vload)")
+    print(figure_line("thd_dbc", measure.thd_dbc(time, iout, 5e6, 2e-6, 10)))
+
+
 def step(folder, deck):
     names, data = raw.read_raw(folder / "step.raw")
     time = raw.vector(data, "time")
@@ -56,4 +63,4 @@ def thd_sweep(folder, deck):
     print(figure_line("thd_dbc", measure.thd_dbc(time, iout, frequency, 2e-6, 5)))
 
 
-BENCHES = {"thd": thd, "step": step, "thd_sweep": thd_sweep}
+BENCHES = {"thd": thd, "thd5": thd5, "step": step, "thd_sweep": thd_sweep}

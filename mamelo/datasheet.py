@@ -302,7 +302,7 @@ def response_figure(responses, target, footnote):
                       marker=".", markersize=2, linewidth=1, label=f"{corner}, fc {fc / 1e6:.2f} MHz")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("iout / iin (dB)")
-    axis.set_ylim(-30, 3)
+    axis.set_ylim(-60, 3)
     axis.set_title("calibrated response")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")

@@ -28,7 +28,7 @@ def main(source, target):
     axis.axhline(-3.0103, color="tab:gray", linestyle=":")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("iout / iin (dB)")
-    axis.set_ylim(-30, 3)
+    axis.set_ylim(-60, 3)
     axis.set_title(f"calibrated response, fc = {fc / 1e6:.2f} MHz")
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
