@@ -476,8 +476,12 @@ def main():
     for code, time, crossed in steps_t:
         print(f"step at code {code}: transistors {time * 1e6:.4f} us ({'crossed' if crossed else 'not crossed'}), "
               f"model {model.crossing_time(params, code) * 1e6:.4f} us")
-    for name, shift in model.cutoff_breakdown(params).items():
+    shifts = model.cutoff_breakdown(params)
+    for name, shift in shifts.items():
         print(f"cutoff shift without {name}: {shift:+.3f}%")
+    if "quantization" not in shifts:
+        print(f"the model's search stopped on code {code_m}, at an end of the trim range, "
+              "so quantization is not split out")
     print(figure_line("transistor_code", code_t))
     print(figure_line("transistor_fc_mhz", fc_t / 1e6))
     print(figure_line("transistor_atten_2fc_db", atten_t))

@@ -7,7 +7,9 @@ reported faults they could show. A second reading of the plan and the
 specification added cases R11 to R13. The review of the first cut's runs gave
 R14 to R23, and a review of the 60 uA core's text, by a reader who had only the
 specification and that text, gave R24 to R33. R34 to R38 are the faults that
-the model, the logic's own testbench and the flow found when they were built. The table gives each failing case, how
+the model, the logic's own testbench and the flow found when they were built, and
+R39 to R43 come from the review of the drawn 60 uA core (findings 22 to 24, 27
+and 28; finding 18 of the first cut is R21). The table gives each failing case, how
 serious it is, what was changed, and the run that covers it. Where a fix is not
 built yet, the item stands in ``signoff/pending``.
 
@@ -160,8 +162,8 @@ built yet, the item stands in ``signoff/pending``.
    * - R21
      - Finding 18: the stopband flattens near -30 dB above 60 MHz.
      - medium
-     - The path is the vl rail's impedance above the loop's crossover. Capacitance on vl reached -44.8 dB but cost the rail loop its margin (one attempt, three variants), so no fix is built. The ac bench prints the rejection at 100 MHz at every corner: -31.5, -31.6 and -32.0 dB.
-     - stopband_floor listed as pending
+     - The path was the vl rail's impedance above its loop's crossover. The rail now has 200 pF on vl as its loop's dominant pole, a fast sense node and an npn shunt (R40). The ac bench reads -44.4, -45.8 and -42.3 dB at 100 MHz at tt, slow_cold and fast_hot (code 16), and the calibrated response plot runs to 1 GHz.
+     - ``rejection_100mhz`` row (ac bench, the project's own row)
    * - R22
      - Finding 19: the PTAT's Q2 units sit at 0.33 V VCE at ff, 105 C, 3.0 V.
      - medium
@@ -265,3 +267,28 @@ built yet, the item stands in ``signoff/pending``.
        model's curve in the datasheet, and the dynamic range from the
        transistors' own 1% point is given there.
      - ``dr_model`` (stretch), make thd-points, recorded
+   * - R39
+     - Finding 22: Q sits about 8% low. 2 fc lay 11.48, 11.14 and 11.50 dB below the passband after calibration at tt, slow_cold and fast_hot, and a tt mismatch sample reached 10.76 dB.
+     - high
+     - The rail of R40 takes it. After calibration 2 fc lies 12.20, 12.15 and 12.33 dB down (cal bench, extracted core), within 0.2 dB of the 12.3 dB of a Butterworth response, so Q needed no further centring.
+     - ``lowpass`` row at every corner, ``fc_cal_mismatch`` samples
+   * - R40
+     - Finding 23: the vl rail sets the stopband floor and most of the distortion at 5 MHz (-31.9 dBc at tt, -31.1 at slow_cold, -34.3 at fast_hot).
+     - medium
+     - 200 pF on vl is the loop's dominant pole, the sense node has 13 kohm and 3.1 pF of lead compensation, and four npn13G2 units behind an nmos follower replace the nmos shunt. vl stays under 34 ohm to 1 GHz, the loop margin is 54.9, 53.0 and 55.7 degrees, and THD at 5 MHz and m = 50% is -38.0 and -41.3 dBc at tt and slow_cold. At fast_hot it is -35.3 dBc, and -36.6 dBc with vl held by a source: the bench source's 1 pF on the input node sets it there (design notes, "The stiff vl rail").
+     - ``loop_margin`` row; ``thd_5mhz`` row (thd5 bench), its fast_hot figure listed as pending
+   * - R41
+     - Finding 24: power and noise are read at code 16, not at the code found.
+     - medium
+     - Both benches run the static trim search first, at their own corner, and read at the code found, unless an ``at`` row gives the code. At tt that is code 20: 1.969 mW and 46.79 dB. The cascode gate stack's pb leg runs at 5 uA instead of 20 uA, which paid for the two codes that the rail added. make power-codes gives the power at codes 0 to 31 (README).
+     - ``power`` and ``snr`` rows; make power-codes (recorded)
+   * - R42
+     - Finding 27: ``make run`` fails in a fresh clone, and writes a committed plot.
+     - high
+     - ``make run`` builds the co-simulation library and the core's extraction, runs the system and cal benches side by side, writes build/response.png and prints the code and the cutoff. From a fresh clone with an empty HOME it took 7.5 minutes (README).
+     - the README's fresh-clone run
+   * - R43
+     - Finding 28: documents lag the release (the core architecture's opening, Rthr in the PTAT netlist, the block checks' dac figures, history in the dac and bias netlists).
+     - low
+     - The core architecture describes the release's core, the PTAT netlist gives Rthr as 80 units as calramp holds it, the block checks quote the release's dac (a scratch run of the dac check deck at three corners), and the netlists' history moved into the design notes.
+     - reading

@@ -903,15 +903,21 @@ def cutoff_breakdown(params):
     Each entry compares the calibrated cutoff with the one found once that
     nonideality alone is removed. quantization compares the cutoff at the
     code found with the cutoff at the fractional code whose crossing falls
-    exactly on the sample.
+    exactly on the sample, and is left out when that code lies outside 0 to
+    31.
     """
     code, cutoff = calibrated_cutoff(params)
     shifts = {}
     for nonideality in NONIDEALITIES:
         _, without = calibrated_cutoff(_without(params, nonideality))
         shifts[nonideality] = 100.0 * (cutoff / without - 1.0)
-    exact = cutoff_hz(params, continuous_code(params))
-    shifts["quantization"] = 100.0 * (cutoff / exact - 1.0)
+    # Where the target lies past an end of the trim range, the search stops on
+    # code 0 or 31 (cal_fail) and there is no exact code to compare with.
+    try:
+        exact = continuous_code(params)
+    except ValueError:
+        return shifts
+    shifts["quantization"] = 100.0 * (cutoff / cutoff_hz(params, exact) - 1.0)
     return shifts
 
 

@@ -8,6 +8,7 @@ from scipy.integrate import quad
 
 from mamelo import model
 from mamelo.model import (
+    CODES,
     Junction,
     Parameters,
     attenuation_db,
@@ -320,6 +321,19 @@ def test_cutoff_breakdown_of_a_delay_alone():
 def test_continuous_code_fails_outside_the_range():
     with pytest.raises(ValueError, match="not on the sample"):
         continuous_code(nominal(crep=3 * 4.69e-12))
+
+
+def test_breakdown_past_the_end_of_the_trim_range():
+    # Crep 40% large asks for k near 1.4, past code 31's 1.3: the search
+    # stops on 31 and the breakdown leaves quantization out
+    params = nominal(crep=1.4 * 4.69e-12)
+    code, _ = calibrated_cutoff(params)
+    assert code == CODES - 1
+    shifts = cutoff_breakdown(params)
+    assert "quantization" not in shifts
+    assert shifts["comparator_delay"] == 0.0
+    # and a target inside the range keeps it
+    assert "quantization" in cutoff_breakdown(nominal())
 
 
 # Noise

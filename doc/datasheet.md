@@ -72,9 +72,9 @@ search.
 
 ## Electrical characteristics
 
-Every figure below comes from the whole sign-off run of commit 593cf6f
-(`signoff run signoff/mamelo.toml` in CI on a clean clone, 2026-12-24) unless it
-says otherwise. The biquad core in those runs is the extracted layout
+Every figure below comes from the whole sign-off run of this release
+(`signoff run signoff/mamelo.toml`, 2026-12-24, the circuit of commit 152af56)
+unless it says otherwise. The biquad core in those runs is the extracted layout
 (capacitance only) and the other blocks are schematics with estimated wire
 loads. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives and
 HBT wcs) and fast_hot (ff, 3.6 V, 105 C, bcs). Mismatch figures come from the
@@ -82,27 +82,43 @@ ten fixed-seed samples at tt of the same run.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Cutoff after calibration | corners | 9.97 | 9.97 | 10.15 | MHz | cal bench |
-| Cutoff after calibration | 10 mismatch samples, tt | 9.70 | 10.01 | 10.34 | MHz | cal bench |
-| Code found | tt, slow_cold, fast_hot | 9 | 18 | 28 | | cal bench |
-| Attenuation at twice the cutoff | corners | 11.14 | 11.48 | 11.50 | dB | cal bench |
+| Cutoff after calibration | corners | 9.85 | 9.89 | 10.11 | MHz | cal bench |
+| Cutoff after calibration | 10 mismatch samples, tt | 9.67 | 9.90 | 10.20 | MHz | cal bench |
+| Code found | tt, slow_cold, fast_hot | 11 | 20 | 31 | | cal bench |
+| Code found | 10 mismatch samples, tt | 12 | 19 | 26 | | cal bench |
+| Attenuation at twice the cutoff | corners | 12.16 | 12.21 | 12.35 | dB | cal bench |
 | Untrimmed passband gain | code 16, corners | -0.18 | -0.18 | -0.15 | dB | ac bench |
-| Rejection at 100 MHz | code 16, corners | 31.5 | 31.5 | 32.0 | dB | ac bench |
-| Cutoff with the 27 C code held | tt, -40 to 105 C | 9.85 | 9.97 | 10.56 | MHz | drift bench |
+| Rejection at 100 MHz | code 16, corners | 42.3 | 44.4 | 45.8 | dB | ac bench |
+| Cutoff with the 27 C code held | tt, -40 to 105 C | 9.73 | 9.89 | 9.99 | MHz | drift bench |
 | Calibration done after the start of a 10 us vdd ramp | corners | 28.2 | 29.2 | 30.3 | us | cal bench |
-| 30 MHz tone below the 1 MHz tone | tt, from power-up | | 17.8 | | dB | system bench |
-| THD, 1 MHz, m = 30% | codes 0, 16, 31, corners | -59.8 | -56.9 | -54.8 | dBc | thd bench |
-| Output noise, 1 kHz to 10 MHz | tt, code 16, calibration idle | | 19.8 | | nA rms | noise bench |
-| m = 30% signal over noise | tt, code 16 | | 46.6 | | dB | noise bench |
-| Supply power | tt, code 16, calibration idle | | 1.91 | | mW | power bench |
-| Small-step overshoot | corners | 3.49 | 3.52 | 3.53 | % | step bench |
-| Largest npn13G2 VCE | power-up through calibration | | 1.20 | 1.36 | V | cal bench |
+| 30 MHz tone below the 1 MHz tone | tt, from power-up | | 20.5 | | dB | system bench |
+| THD, 1 MHz, m = 30% | codes 0, 16, 31, corners | -59.1 | -56.5 | -54.6 | dBc | thd bench |
+| THD, 5 MHz, m = 50% | code 16, corners | -41.3 | -38.0 | -35.3 | dBc | thd5 bench |
+| Output noise, 1 kHz to 10 MHz | tt, code found (20), calibration idle | | 19.4 | | nA rms | noise bench |
+| m = 30% signal over noise | tt, code found (20) | | 46.8 | | dB | noise bench |
+| Supply power | tt, code found (20), calibration idle | | 1.97 | | mW | power bench |
+| Supply power | tt, codes 0 to 31 | 1.44 | | 2.26 | mW | make power-codes |
+| Small-step overshoot | corners | 3.60 | 3.73 | 3.93 | % | step bench |
+| Largest npn13G2 VCE | power-up through calibration | | 1.20 | 1.35 | V | cal bench |
+| vl rail loop phase margin | corners | 53.0 | 54.9 | 55.7 | deg | loops bench |
 | Supply at which calibration may start | rising vdd, corners | 2.81 | | 2.94 | V | design notes, supply detector |
 
+The supply power rises by about 0.027 mW a code (make power-codes, tt, codes
+0, 8, 16, 24 and 31: 1.44, 1.65, 1.86, 2.07 and 2.26 mW). The code found at tt,
+20, draws 1.97 mW, but the ten mismatch samples end at codes 12 to 26, which
+spans about 1.76 to 2.13 mW, and the three samples at codes 23 and 26 draw more
+than 2.0 mW. At slow_cold the search ends on code 31 with cal_fail high: the
+cutoff is still met (9.85 MHz), but that corner has no trim left for mismatch.
+Both follow from the spread of the untrimmed cutoff, which the next release
+centres.
+
 The model (mamelo/model.py, with parameters from block simulations at each
-corner) puts the calibrated cutoff at 9.90, 10.33 and 9.99 MHz at tt,
-slow_cold and fast_hot, on the same codes as the transistors, within 0.74%,
-1.79% and 1.35% of them. Its output noise at tt and code 16 is 19.5 nA.
+corner) puts the calibrated cutoff at 9.90, 9.87 and 9.96 MHz at tt,
+slow_cold and fast_hot, on codes 20, 31 and 10 against the transistors' 20, 31
+and 11, within 0.05%, 0.19% and 0.65% of them. Its output noise at tt and
+code 16 is 19.5 nA. The slow_cold figure comes from a run of the model bench
+alone (`signoff sim`, same circuit), because the whole run's model bench
+stopped there on the code-31 case that it now handles.
 
 ## Calibration
 
@@ -126,7 +142,9 @@ cycle by cycle.
 
 ## Curves
 
-The calibrated response at the three corners (cal bench, extracted core):
+The calibrated response at the three corners (cal bench, extracted core). The
+tt and slow_cold curves come from .ac and run to 1 GHz; fast_hot, at 105 C,
+comes from the multi-tone transient and ends at 30 MHz:
 
 ![calibrated response](datasheet_response.png)
 
@@ -139,14 +157,15 @@ calibrated code, the points are the transistors at code 16 (`make thd-points`,
 tt, extracted core, 2026-12-24). The model carries only beta and the junctions'
 series resistance and keeps the vl rail ideal, and it reads about 28 dB lower
 than the transistors at 1 MHz, so its curve shows the trend and not the level.
-From the transistor points the THD reaches 1% at 1 MHz near m = 80%, which with
-19.8 nA of noise gives a dynamic range near 55 dB. At 5 MHz the transistors
-reach 1% near m = 30%.
+From the transistor points the THD reaches 1% at 1 MHz near m = 89% (-39.7 dBc
+at m = 90%), which with 19.4 nA of noise gives a dynamic range near 56 dB. At
+5 MHz the transistors reach 1% near m = 43%, between -43.4 dBc at m = 30% and
+-35.5 dBc at m = 60%.
 
 ![THD](datasheet_thd.png)
 
-The output noise density at tt, code 16, calibration idle (noise bench .noise,
-and the model):
+The output noise density at tt, calibration idle (noise bench .noise at the
+code its search finds, 20, and the model at code 16):
 
 ![noise](datasheet_noise.png)
 
@@ -158,7 +177,9 @@ and the model):
 | cal_sar | 98.5 x 98.5 um | 9,709 um2 (3,803 um2 core inside its power ring) | OpenROAD flow, flow bench |
 
 The PTAT, the dac, the bias block, calramp, the comparator and the level
-shifters are not drawn yet, so the area of the whole IP is not given.
+shifters are not drawn yet, so the area of the whole IP is not given. The
+largest part of the bias block is the vl rail's 200 pF capacitor, a
+cap_cmim of 365 by 365 um (133,225 um2 of capacitor, read off the netlist).
 
 ![biquad core](core_layout.png)
 
@@ -167,8 +188,11 @@ shifters are not drawn yet, so the area of the whole IP is not given.
 ## Limitations
 
 The items still open are listed with their reasons in signoff/pending. The
-ones an integrator will notice: the response flattens near -31.5 dB above
-about 60 MHz instead of falling at 40 dB per decade, the attenuation at twice
-the cutoff sits near 11.1 to 11.5 dB against 12.3 dB for an exact Butterworth
-response, and on a 1 ms supply ramp the output current overshoots to about
-15 times its level for a few hundred microseconds before the bias is up.
+ones an integrator will notice: at 105 C the distortion at 5 MHz and m = 50%
+is -35.3 dBc, where the project holds -37 dBc (the source's 1 pF on iin sets
+it), the search ends on code 31 with cal_fail at slow_cold, mismatch samples
+at tt reach codes where the power passes 2.0 mW, and on a 1 ms supply ramp the
+output current overshoots to about 15 times its level for a few hundred
+microseconds before the bias is up. Above 150 MHz the response levels off near
+-43 dB (tt), where the vl rail's capacitor and the core's own parasitics take
+over.

@@ -284,8 +284,109 @@ deck, loop margin from the loops bench, tt):
 The capacitance moves the rail's pole inside the loop's crossover, and it also
 moves the untrimmed cutoff, so the rail is part of the filter's own response
 near fc. A fix needs the rail loop designed around a large vl capacitance
-(its dominant pole at vl, the shunt gate fast), at 4,400 to 67,000 um2 of
-capacitor, and the row stays listed.
+(its dominant pole at vl, the shunt gate fast). That rail is built, see the
+next section.
+
+## The stiff vl rail
+
+The old rail was a flipped follower: Qr (common base, 40 uA from the dac's iu)
+sensed vl, and its collector node drove a 4u/2u nmos shunt. The sense node was
+the loop's dominant pole, so above the 40 MHz crossover vl had about 1/gm of Qr
+to ground. We read vl's impedance with an ac current into vl in the ac bench's
+own deck (extracted core, code 16, tt): 128 ohm at 10 MHz, 598 ohm at 50 MHz
+and 345 ohm at 100 MHz. With it the response was -31.5 dB at 100 MHz, 2 fc
+sat at 11.47 dB untrimmed, and THD at 5 MHz and m = 50% (thd5 bench) was
+-31.8 dBc.
+
+The release turns the loop around. vl carries 200 pF of cap_cmim, which is
+now the dominant pole, and the sense node is made fast and resistive above a
+few MHz: 13 kohm in series with 3.1 pF to vss (a zero near 4 MHz), with 1 Mohm
+across the 3.1 pF so that the integrator ends near 50 kHz. The shunt is four
+npn13G2 units carrying Qr's 40 uA and the core's 40 uA of emitter current,
+3 mS where the nmos gave 0.14 mS. An nmos follower (4u/0.5u, 2 uA into an
+rhigh to vss) shifts the sense node down by one VGS to the shunt's base. The
+bleeder is gone, because the follower and the shunt now clamp vl at power-up.
+The loop then crosses near 26 MHz and vl stays under 34 ohm from dc to 1 GHz.
+
+| Corner | vl at 5, 20, 100 MHz | 100 MHz | 2 fc, untrimmed | Untrimmed fc | Loop margin | THD 5 MHz |
+|---|---|---|---|---|---|---|
+| tt | 22.7, 31.9, 9.0 ohm | -44.4 dB | 12.18 dB | 9.19 MHz | 54.9 deg | -38.0 dBc |
+| slow_cold | 21.7, 30.0, 8.2 ohm | -45.8 dB | 12.07 dB | 7.67 MHz | 53.0 deg | -41.3 dBc |
+| fast_hot | 22.4, 33.8, 10.2 ohm | -42.3 dB | 12.42 dB | 11.19 MHz | 55.7 deg | -35.3 dBc |
+
+These come from `signoff sim` runs of the ac, loops and thd5 benches on the
+extracted core with the other blocks as schematics, code 16, and the
+impedance and 2 fc from the ac bench's deck rerun with an ac current into vl
+and a sweep of 50 points a decade. The ideal-rail probe of the review (vl held
+by a source) gave -45.7, -46.8 and -43.4 dB at 100 MHz and 12.07 dB at tt, so
+the rail now sits within 1.4 dB of it.
+
+Failures on the way, each found by a bench:
+
+- The first cut (npn follower from vdd, 10 kohm and 2 pF at sense, 100 pF on
+  vl) gave -44.1 dB and -38.8 dBc at tt, but the loop bench stopped: the
+  loop's phase at 1 kHz was -167 deg. The sense node's integrator pole lay
+  below the sweep's start, and the double injection there is ill-conditioned
+  (its voltage and current ratios came out +18,100 and -17,100 at 1 Hz). An
+  ac run with the loop opened by 1 GH and 1 F instead gave 135.7 dB at 1 Hz,
+  phase +14 deg, and agreed with the double injection above 100 Hz. Fix: the
+  1 Mohm ends the integrator, so the dc loop gain is 68 dB and real, and the
+  loop bench sweeps from 1 Hz instead of 1 kHz.
+- The npn follower's collector sat on vdd, and the cal bench read 2.83 to
+  2.96 V collector to emitter on it. Under a cascode on vcg3 it still read
+  1.52 V at slow_cold during power-up, with its emitter low and its
+  collector at vcg3 less one threshold. Fix: an nmos follower, which has no
+  such limit. The largest power-up VCE is then 1.19, 1.34 and 1.08 V (cal
+  bench, tt, slow_cold, fast_hot).
+- The nmos follower's gain is only 1/n, about 0.77, so the rail's impedance
+  at 5 MHz rose by a quarter and THD at tt fell to -37.7 dBc. With 13 kohm
+  at sense the margin fell to 50.6, 48.4 and 52.1 deg with 150 pF on vl; with
+  200 pF it is back near 55 deg at -38.0 dBc.
+- Qr at 30 or 20 uA (three or two units, iu scaled in the dac) would have
+  saved 10 or 20 uA, but left THD at -37.3 and -35.9 dBc at tt. Qr keeps its
+  four units.
+
+The calibration does not see the rail. The search matches the ramp, which
+copies the core's current onto Crep, and the rail lowered the cutoff that a
+given current gives by 4%. At 77 units of Rthr the search still ended at code
+18 at tt, now at about 9.55 MHz. Rthr is 80 units, which puts the search at
+code 20 and 9.90 MHz at tt, 31 and 9.85 MHz at slow_cold, and 11 and 10.12 MHz
+at fast_hot (cal bench, 150 pF on vl). At slow_cold the code runs out and
+cal_fail rises, although the cutoff is met. The untrimmed cutoff at slow_cold
+is 7.67 MHz, so that corner needs k = 1.32 against the dac's 1.30; centring
+the corners inside the trim range is the next step of the design.
+
+Two codes up cost about 16 uA. The cascode gate stack paid for it: its pb leg
+(Mb1, Mb2) ran at the full 20 uA of icas only to make a gate voltage, and now
+runs at 5 uA. The power bench then reads 1.969 mW at code 20 (tt).
+
+THD at 5 MHz stays at -35.3 dBc at fast_hot, under the -37 dBc of its row.
+The rail is not the cause: with vl held by a source the same bench gave
+-36.6 dBc there, and with vl held and the bench source's 1 pF taken off the
+input it gave -51.0 dBc (thd5 deck, fast_hot, code 16). The second harmonic
+dominates (-35.6 dBc, the third -49.8). The input node swings by VT ln(1 + m
+sin wt), and the current that the source's capacitance draws at 5 MHz is
+lost to the filter with that logarithm's shape. It grows with VT/I, so it is
+worst at 105 C. An input stage that holds iin at a fixed level would remove
+it; it is not built, and the row's fast_hot figure is listed as pending.
+
+The whole sign-off run of the release (`signoff run signoff/mamelo.toml` in
+the working tree, 2026-12-24, circuit of commit 152af56) confirmed these
+figures with 200 pF on vl: the search ends on codes 20, 31 (cal_fail) and 11
+at 9.89, 9.85 and 10.11 MHz with 2 fc 12.21, 12.16 and 12.35 dB down, and
+CI's ten tt samples end on codes 12 to 26 (sigma 4.4 codes) at 9.67 to
+10.20 MHz (1.6% sigma). `make power-codes` (tt, 2026-12-24) gave 1.44, 1.65,
+1.86, 2.07 and 2.26 mW at codes 0, 8, 16, 24 and 31, so three of the ten
+samples (codes 23, 23 and 26) would draw more than the 2.0 mW that the power
+row holds at the nominal code.
+
+The model bench of that run stopped at slow_cold: the model's search ended
+on code 31 like the transistors', and the breakdown of the cutoff then looked
+for the fractional code whose crossing lies on the sample, which is past 31.
+Fix: the breakdown leaves quantization out when the target lies outside the
+trim range, and the bench says so. Run alone (`signoff sim`, slow_cold), the
+model bench gives code 31 and 9.87 MHz against the transistors' 9.85 MHz
+(0.19%).
 
 ## Solver for the settling runs
 
@@ -787,8 +888,11 @@ fast_hot, and a model that is off by that much changes the last bit, which
 moves the cutoff by about 2%.
 
 The model's output noise at code 16 and tt, integrated from 1 kHz to 10 MHz,
-is 19.55 nA, against 19.82 nA from the noise bench's .noise in the same CI
-run. The largest terms in the model are the shot noise of Qo (7.9 nA) and Qin
+was 19.55 nA, against 19.82 nA from the noise bench's .noise at code 16 in the
+same CI run (the old vl rail). With the stiff rail the model gives 19.48 nA
+at code 16, and the noise bench, which now reads at the code its search finds,
+19.41 nA at code 20 (sign-off run of the release), so the two are no longer
+at the same code. The largest terms in the model are the shot noise of Qo (7.9 nA) and Qin
 (7.2 nA), Q01, Q2, Q02 and Q1 (4.3 to 5.3 nA), the dac's i01 and i03 copies
 (4.9 and 4.6 nA) and the loop's five active junctions (4.1 to 4.2 nA each).
 The sinks' own noise comes through their gate filter, and the dac's id copy
@@ -848,23 +952,23 @@ hold margin of 0.1 ns.
 
 `make thd-points` ran the thd_sweep deck (benches/outside_ci.toml, code 16,
 tt, extracted core, settled levels as .ic) at four tone depths and two
-frequencies on 2026-12-24:
+frequencies. The first run, on 2026-12-24 with the old vl rail, and the run
+with the stiff rail of this release (same day) gave:
 
-| m | 1 MHz | 5 MHz |
-|---|---|---|
-| 0.1 | -66.8 dBc | -53.1 dBc |
-| 0.3 | -56.9 dBc | -40.6 dBc |
-| 0.6 | -49.2 dBc | -25.0 dBc |
-| 0.9 | -33.8 dBc | -15.2 dBc |
+| m | 1 MHz, old rail | 1 MHz | 5 MHz, old rail | 5 MHz |
+|---|---|---|---|---|
+| 0.1 | -66.8 dBc | -66.9 dBc | -53.1 dBc | -53.4 dBc |
+| 0.3 | -56.9 dBc | -56.5 dBc | -40.6 dBc | -43.4 dBc |
+| 0.6 | -49.2 dBc | -48.6 dBc | -25.0 dBc | -35.5 dBc |
+| 0.9 | -33.8 dBc | -39.7 dBc | -15.2 dBc | -28.0 dBc |
 
-At m = 30% and 1 MHz the sweep agrees with the thd bench of the CI run
-(-56.90 dBc). The model gives -85 dBc there: its distortion comes from beta
+At m = 30% and 1 MHz the sweep agrees with the thd bench of the sign-off run
+(-56.53 dBc). The model gives -85 dBc there: its distortion comes from beta
 and the junctions' series resistance only, and the transistors' is about
-28 dB larger, from terms that the model does not carry (the vl rail, which
-the time-domain model keeps ideal, and whatever else the circuit adds). The
-model's THD curve is therefore not to be trusted in level, and its dynamic
-range (56.4 to 57.1 dB) rests only on the class-A limit of m = 95%. From the
-transistor points, 1% THD at 1 MHz falls between m = 0.6 and 0.9 (about 0.8
-by interpolation in dB), which with the noise bench's 19.82 nA gives a dynamic
-range near 55 dB. At 5 MHz the transistors pass 1% near m = 0.3, where the
-rail's impedance has risen (see "Stopband floor").
+28 dB larger, from terms that the model does not carry (the input node's
+capacitance, see "The stiff vl rail", and whatever else the circuit adds).
+The model's THD curve is therefore not to be trusted in level, and its dynamic
+range (56.6 to 57.2 dB) rests only on the class-A limit of m = 95%. From the
+transistor points, 1% THD at 1 MHz falls near m = 0.89, which with the noise
+bench's 19.41 nA gives a dynamic range near 56 dB. At 5 MHz the transistors
+now pass 1% near m = 0.43, where the old rail passed it near 0.3.
