@@ -5,8 +5,8 @@
 * solver near zero current during power-up, and at 10 uA a unit the self-heating
 * is far below 0.1 K.
 
-* Node levels above vss, at tt: vl 0.72 V, iin 1.44 V, n1 n2 0.72 V, i01 i02 1.45 V,
-* i03 2.2 V, xh 1.45 V, xl 0.73 V. Every junction at 60 uA (k = 1) is six Nx=1 units,
+* Node levels above vss, at tt and code 16: vl 0.76 V, iin 1.47 V, n1 n2 0.74 V,
+* i01 i02 1.47 V, i03 2.18 V, xh 1.45 V, xl 0.73 V. Every junction at 60 uA (k = 1) is six Nx=1 units,
 * Qin and Qo at D = 20 uA are four.
 .subckt biquad_core vss vl iin c1 co i01 i02 i03 n1 n2 xh cta cf xl crep
 * input device, log compression of D(1 + m sin wt)

@@ -202,7 +202,7 @@ built yet, the item stands in ``signoff/pending``.
    * - R29
      - Architecture review: power at the calibrated code (18) is 1.985 mW, not 1.934 mW at code 16.
      - medium
-     - The dac's master runs at a quarter of the core current. The power is 1.91 mW at code 16 (power bench) and 1.96 mW (power deck by hand, settled at code 18) at code 18, the code that the search finds at tt.
+     - The dac's master runs at a sixth of the core current (10 uA against 60 uA). The power is 1.91 mW at code 16 (power bench) and 1.96 mW (power deck by hand, settled at code 18) at code 18, the code that the search finds at tt.
      - ``power`` row
    * - R30
      - Architecture review: the noise figure might be a hand sum rather than the bench's .noise total.

@@ -37,9 +37,10 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 The biquad core is drawn (`make layout`, a klayout.db script in layout/) and
 extracted with capacitance only (`make extract`), and every bench below
 simulates that extraction with the other blocks as schematics carrying
-estimated wire loads. The figures come from the whole sign-off run of this
-release (`signoff run signoff/mamelo.toml`, 2026-12-24, the circuit of commit
-152af56): every row of the specification is met at every corner, the mismatch
+estimated wire loads. The figures come from the whole CI run of this release
+(`signoff run signoff/mamelo.toml` through `make test`, on a clean clone of
+commit cb1e9be, 2026-12-24), which ends `SIGNOFF OPEN` with only a pending
+row open: every row of the specification is met at every corner, the mismatch
 samples included, and the three planted faults are caught. The project's own
 5 MHz distortion row is missed at fast_hot and listed as pending. The calibrated cutoff is measured at -3 dB
 from an .ac run of the calibrated circuit, and at 80 C and above, where ngspice
@@ -66,8 +67,8 @@ with the curves.
 | vl rail loop phase margin | 45 deg | 54.9 (tt), 53.0 (slow_cold), 55.7 (fast_hot) deg | all | loops | extracted |
 | PTAT settle | 11 us | 6.32 (tt), 8.18 (slow_cold), 6.15 (fast_hot) us | all | ptat_start | none (PTAT and dac only) |
 | PTAT loop peak gain | -6 dB | -12.0 (tt), -20.4 (slow_cold), -10.8 (fast_hot) dB | all | ptat_loop | none (PTAT only) |
-| Model against transistors, calibrated cutoff | 3% | 0.05 (tt), 0.19 (slow_cold, model bench run alone), 0.65% (fast_hot); codes 20, 31 and 10 against 20, 31 and 11 | all | model | model, and extracted for the transistors' search |
-| Dynamic range (stretch) | 54 dB | 57.0 (tt), 56.6 (slow_cold, model bench run alone), 57.2 dB (fast_hot), set by m = 95% | all | model | model |
+| Model against transistors, calibrated cutoff | 3% | 0.05 (tt), 0.19 (slow_cold), 0.65% (fast_hot); codes 20, 31 and 10 against 20, 31 and 11 | all | model | model, and extracted for the transistors' search |
+| Dynamic range (stretch) | 54 dB | 57.0 (tt), 56.6 (slow_cold), 57.2 dB (fast_hot), set by m = 95% | all | model | model |
 | cal_sar testbench failures | 0 | 0 of 1319 checks | none | logic | RTL |
 | Outputs unknown after reset | 0 | 0 | none | logic | RTL |
 | cal_sar setup and hold slack, slow and fast, 5% derate | 0 ns | setup 4.70 ns, hold 0.140 ns | flow's own | flow | routed |

@@ -72,9 +72,9 @@ search.
 
 ## Electrical characteristics
 
-Every figure below comes from the whole sign-off run of this release
-(`signoff run signoff/mamelo.toml`, 2026-12-24, the circuit of commit 152af56)
-unless it says otherwise. The biquad core in those runs is the extracted layout
+Every figure below comes from the whole CI run of commit cb1e9be
+(`signoff run signoff/mamelo.toml` in CI on a clean clone, 2026-12-24) unless it
+says otherwise. The biquad core in those runs is the extracted layout
 (capacitance only) and the other blocks are schematics with estimated wire
 loads. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives and
 HBT wcs) and fast_hot (ff, 3.6 V, 105 C, bcs). Mismatch figures come from the
@@ -116,9 +116,7 @@ The model (mamelo/model.py, with parameters from block simulations at each
 corner) puts the calibrated cutoff at 9.90, 9.87 and 9.96 MHz at tt,
 slow_cold and fast_hot, on codes 20, 31 and 10 against the transistors' 20, 31
 and 11, within 0.05%, 0.19% and 0.65% of them. Its output noise at tt and
-code 16 is 19.5 nA. The slow_cold figure comes from a run of the model bench
-alone (`signoff sim`, same circuit), because the whole run's model bench
-stopped there on the code-31 case that it now handles.
+code 16 is 19.5 nA.
 
 ## Calibration
 

@@ -371,8 +371,9 @@ worst at 105 C. An input stage that holds iin at a fixed level would remove
 it; it is not built, and the row's fast_hot figure is listed as pending.
 
 The whole sign-off run of the release (`signoff run signoff/mamelo.toml` in
-the working tree, 2026-12-24, circuit of commit 152af56) confirmed these
-figures with 200 pF on vl: the search ends on codes 20, 31 (cal_fail) and 11
+the working tree, 2026-12-24, circuit of commit 152af56, and the CI run of
+commit cb1e9be, which gave the same figures) confirmed these figures with
+200 pF on vl: the search ends on codes 20, 31 (cal_fail) and 11
 at 9.89, 9.85 and 10.11 MHz with 2 fc 12.21, 12.16 and 12.35 dB down, and
 CI's ten tt samples end on codes 12 to 26 (sigma 4.4 codes) at 9.67 to
 10.20 MHz (1.6% sigma). `make power-codes` (tt, 2026-12-24) gave 1.44, 1.65,
@@ -384,9 +385,8 @@ The model bench of that run stopped at slow_cold: the model's search ended
 on code 31 like the transistors', and the breakdown of the cutoff then looked
 for the fractional code whose crossing lies on the sample, which is past 31.
 Fix: the breakdown leaves quantization out when the target lies outside the
-trim range, and the bench says so. Run alone (`signoff sim`, slow_cold), the
-model bench gives code 31 and 9.87 MHz against the transistors' 9.85 MHz
-(0.19%).
+trim range, and the bench says so. The CI run of commit cb1e9be then gives
+code 31 and 9.87 MHz at slow_cold against the transistors' 9.85 MHz (0.19%).
 
 ## Solver for the settling runs
 
@@ -821,6 +821,16 @@ circuit's sign-off took 19.1 minutes for the rows (the model bench 4.5 minutes
 a corner, the flow about 1.5 minutes) and 8.1 minutes for its three planted
 faults (the ramp-copy fault reruns the cal bench at every corner). On 2 cores
 the same CPU time comes to about 80 minutes.
+
+With the stiff vl rail, the thd5 bench and the trim search inside the power
+and noise benches, the whole CI run of commit cb1e9be (`HOME` empty,
+`CI=true bash .ci/run` on a clean clone with shared/ beside it, 8 cores,
+nothing else running, 2026-12-24) took 19.0 minutes and 110 CPU minutes, and
+ended `SIGNOFF PASS` for the drawn core and `SIGNOFF OPEN` for the whole
+circuit, whose only open item is the fast_hot figure of the thd_5mhz row. The
+whole circuit's rows took 12.9 minutes and its faults 5.7 minutes. On 2 cores
+the same CPU time comes to about 55 minutes. A sign-off run in the working
+tree an hour earlier, with three long make targets beside it, took 26 minutes.
 
 ## The model
 
