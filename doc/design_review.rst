@@ -285,7 +285,7 @@ built yet, the item stands in ``signoff/pending``.
    * - R42
      - Finding 27: ``make run`` fails in a fresh clone, and writes a committed plot.
      - high
-     - ``make run`` builds the co-simulation library and the core's extraction, runs the system and cal benches side by side, writes build/response.png and prints the code and the cutoff. From a fresh clone with an empty HOME it took 7.5 minutes (README).
+     - ``make run`` builds the co-simulation library and the core's extraction, runs the system and cal benches side by side, writes build/response.png and prints the code and the cutoff. From a fresh clone with an empty HOME it took 3.1 minutes and printed code 20 and 9.89 MHz (README).
      - the README's fresh-clone run
    * - R43
      - Finding 28: documents lag the release (the core architecture's opening, Rthr in the PTAT netlist, the block checks' dac figures, history in the dac and bias netlists).

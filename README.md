@@ -118,9 +118,11 @@ is plotted to `build/response.png`:
 
     make run
 
-From a fresh clone of commit 224c383 with an empty HOME on 8 cores, `make run`
-took 7.5 minutes (449 s, build included) and printed code 18 and 9.97 MHz at tt
-(schematic blocks with the extracted core).
+From a fresh clone of commit b6b4347 with an empty HOME on 8 cores, nothing
+else running, `make run` took 3.1 minutes (187 s, build included), printed
+code 20 and 9.89 MHz at tt (schematic blocks with the extracted core) and left
+the clone's tracked files unchanged. An earlier try from commit 224c383, with
+other runs beside it, took 7.5 minutes.
 
 The tests, which `.ci/run` calls, build the co-simulation library, draw and
 extract the core, run pytest, then the drawn core's sign-off run and the whole

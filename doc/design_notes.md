@@ -370,6 +370,22 @@ lost to the filter with that logarithm's shape. It grows with VT/I, so it is
 worst at 105 C. An input stage that holds iin at a fixed level would remove
 it; it is not built, and the row's fast_hot figure is listed as pending.
 
+The fast_hot figure over the attempts (thd5 bench, fast_hot, code 16):
+
+| Attempt | THD at 5 MHz |
+|---|---|
+| old rail (nmos shunt, bleeder) | -34.3 dBc (review run) |
+| npn follower from vdd, 12 kohm and 4 pF at sense, 200 pF on vl | -35.4 dBc |
+| the release's rail (nmos follower, 13 kohm and 3.1 pF, 200 pF) | -35.3 dBc |
+| vl held by an ideal source (bound for any rail) | -36.6 dBc |
+
+From the last two rows without the source's capacitance (-51.0 dBc), the
+core's own capacitance on iin is about a quarter of the 1 pF, so all of it
+is worth at most 1.9 dB, and the rail of the release costs 1.3 dB against an
+ideal one at this corner. A dc current added
+to the input to lower VT/I would need a matched current taken off again at
+the output, and the power row leaves about 30 uW, so neither is tried here.
+
 The whole sign-off run of the release (`signoff run signoff/mamelo.toml` in
 the working tree, 2026-12-24, circuit of commit 152af56, and the CI run of
 commit cb1e9be, which gave the same figures) confirmed these figures with
