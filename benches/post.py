@@ -22,10 +22,14 @@ def vce_max(data, deck):
     return measure.largest(worst)
 
 
+def output_current(folder, name):
+    """Raw file NAME.raw of a run folder: its data, its time and the load's current."""
+    _, data = raw.read_raw(folder / f"{name}.raw")
+    return data, raw.vector(data, "time"), raw.vector(data, "i(vload)")
+
+
 def thd(folder, deck):
-    names, data = raw.read_raw(folder / "thd.raw")
-    time = raw.vector(data, "time")
-    iout = raw.vector(data, "i(vload)")
+    data, time, iout = output_current(folder, "thd")
     print(figure_line("thd_dbc", measure.thd_dbc(time, iout, 1e6, 2e-6, 5)))
     device, value = vce_max(data, netlist.deck_text(deck))
     print(f"largest vce at {device}")
@@ -33,16 +37,12 @@ def thd(folder, deck):
 
 
 def thd5(folder, deck):
-    names, data = raw.read_raw(folder / "thd5.raw")
-    time = raw.vector(data, "time")
-    iout = raw.vector(data, "i(vload)")
+    _, time, iout = output_current(folder, "thd5")
     print(figure_line("thd_dbc", measure.thd_dbc(time, iout, 5e6, 2e-6, 10)))
 
 
 def step(folder, deck):
-    names, data = raw.read_raw(folder / "step.raw")
-    time = raw.vector(data, "time")
-    iout = raw.vector(data, "i(vload)")
+    _, time, iout = output_current(folder, "step")
     # The record is read from 0.5 us on: the run starts from the settled levels
     # held as .ic, and their release moves the output by up to 1.3% in its
     # first 100 ns (fast_hot).
@@ -51,9 +51,7 @@ def step(folder, deck):
 
 
 def thd_sweep(folder, deck):
-    names, data = raw.read_raw(folder / "thd_sweep.raw")
-    time = raw.vector(data, "time")
-    iout = raw.vector(data, "i(vload)")
+    data, time, iout = output_current(folder, "thd_sweep")
     # the tone frequency that ngspice ran, once the parameters had their say
     tones = raw.vector(data, "f_tone")
     frequency = float(tones[0])

@@ -26,6 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mamelo import measure, raw  # noqa: E402
+from mamelo.model import CODES  # noqa: E402
 from mamelo.spice import figure_line  # noqa: E402
 
 import post  # noqa: E402
@@ -39,7 +40,6 @@ CAL_TO_US = 15
 TRANSIENT_BENCHES = ("thd", "thd5", "thd_sweep", "step")
 # decks whose code comes from the trim search, or from the header for an `at` row
 SEARCHED_BENCHES = ("power", "noise")
-CODES = 32
 
 
 def environment(*extra):

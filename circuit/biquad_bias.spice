@@ -81,7 +81,7 @@ Cw_holdb holdb vss 5f
 * vl rail: common-base sense Qr, fed with iu from the dac, and an npn shunt
 * Qs driven through the follower Mf. Qr's base sits two VBE up, so vl settles
 * one VBE up and takes the input and output emitter currents without moving.
-* Cvl is the loop's dominant pole and holds vl above the loop's 30 MHz
+* Cvl is the loop's dominant pole and holds vl above the loop's 26 MHz
 * crossover. sense and gate are one net in biquad_bias; they are separate
 * ports so that the loop bench can break the loop at the follower.
 .subckt vl_rail vss vl sense gate vref2 vcg3 vdd
