@@ -342,6 +342,10 @@ Failures on the way, each found by a bench:
   at 5 MHz rose by a quarter and THD at tt fell to -37.7 dBc. With 13 kohm
   at sense the margin fell to 50.6, 48.4 and 52.1 deg with 150 pF on vl; with
   200 pF it is back near 55 deg at -38.0 dBc.
+- Once the power and noise benches ran the trim search first, the power
+  bench of `make power-codes` ran past its 6 minute limit at the searched
+  code while other runs shared the cores (the search alone takes about
+  3 minutes). Fix: both benches get 15 minutes.
 - Qr at 30 or 20 uA (three or two units, iu scaled in the dac) would have
   saved 10 or 20 uA, but left THD at -37.3 and -35.9 dBc at tt. Qr keeps its
   four units.
