@@ -851,6 +851,10 @@ circuit, whose only open item is the fast_hot figure of the thd_5mhz row. The
 whole circuit's rows took 12.9 minutes and its faults 5.7 minutes. On 2 cores
 the same CPU time comes to about 55 minutes. A sign-off run in the working
 tree an hour earlier, with three long make targets beside it, took 26 minutes.
+The same CI run of commit 371c015 (bench scripts tidied, no circuit change)
+took 23.9 minutes and 139 CPU minutes with the same figures and the same last
+line, the rows 16.7 minutes and the faults 6.6 minutes, so a run on this
+machine varies by about a quarter.
 
 ## The model
 
