@@ -39,6 +39,62 @@ HOT_C = 80
 TONE_START_US = 12.0
 
 
+# ngspice's own line when a transient gives up, for example
+# doAnalyses: TRAN:  Timestep too small; time = 1.86e-05, timestep = 1.25e-22: trouble with node "x"
+STOP_LINE = re.compile(r"TRAN:\s+(?P<message>[^;\n]+); time = (?P<time>\S+), timestep = \S+: "
+                       r"trouble with (?:node \"(?P<node>[^\"\n]+)\"|(?P<model>\S+?)-instance "
+                       r"(?P<instance>\S+)|(?P<unrecorded>cause unrecorded))")
+STOP_HINTS = ("timestep too small", "simulation(s) aborted", "trouble with")
+
+
+class Stop(NamedTuple):
+    """Where ngspice stopped a transient: its message, the time in s and the node or device named."""
+    message: str
+    time: float
+    where: str
+
+
+def transient_stop(log_path):
+    """The Stop that ngspice reported in a run's log, or None when it reported none.
+
+    A log that is missing, empty, or that hints at a stop without a readable
+    stop line fails, so that no stop is passed over as a plain miss.
+    """
+    try:
+        text = Path(log_path).read_text()
+    except OSError as error:
+        raise measure.MeasurementError(f"no ngspice log to read: {error}") from None
+    if not text.strip():
+        raise measure.MeasurementError(f"the ngspice log {Path(log_path).name} is empty")
+    match = STOP_LINE.search(text)
+    if match is None:
+        if any(hint in text.lower() for hint in STOP_HINTS):
+            raise measure.MeasurementError(
+                f"the ngspice log {Path(log_path).name} reports a stop in a form that cannot be read")
+        return None
+    try:
+        time = float(match.group("time"))
+    except ValueError:
+        raise measure.MeasurementError(f"unreadable stop time '{match.group('time')}'") from None
+    if match.group("node"):
+        where = f"node {match.group('node')}"
+    elif match.group("instance"):
+        where = f"device {match.group('instance')} ({match.group('model')})"
+    else:
+        where = "no node or device (cause unrecorded)"
+    return Stop(match.group("message").strip(), time, where)
+
+
+def done_missing(folder, name, end_us):
+    """The error for a transient whose done never rose, naming ngspice's stop if there was one."""
+    stop = transient_stop(Path(folder) / f"{name}.log")
+    if stop is None:
+        return measure.MeasurementError(f"done never rose within {end_us} us")
+    return measure.MeasurementError(
+        f"the transient stopped at {stop.time * 1e6:.3f} us before done rose: "
+        f"ngspice '{stop.message}', trouble with {stop.where}")
+
+
 class Ramp(NamedTuple):
     """Supply ramp of a power-up run: vdd, vddd and rst_n times, the run's end."""
     vdd_us: float
@@ -355,7 +411,7 @@ def calibrate(env, folder, header, source_level, ramp=STANDARD, trace=None):
                                 stop_after_done=not ramp.to_end, trace=trace)
     figures = run_ngspice(folder, "cal_tran", deck)
     if "t_done_us" not in figures:
-        raise measure.MeasurementError(f"done never rose within {ramp.end_us} us")
+        raise done_missing(folder, "cal_tran", ramp.end_us)
     if abs(figures.get("iin_end", 0.0) - 20e-6) > 0.2e-6:
         raise measure.MeasurementError("the dc current into iin is not 20 uA within 1%")
     vddd = float(env["SIGNOFF_VDDD"])
@@ -453,7 +509,7 @@ def main(mode):
                                  saves="system.raw", stop_after_done=False)
         figures = run_ngspice(folder, "system", deck)
         if "t_done_us" not in figures:
-            raise measure.MeasurementError(f"done never rose within {STANDARD.end_us} us")
+            raise done_missing(folder, "system", STANDARD.end_us)
         if figures["t_done_us"] > STANDARD.end_us - 3:
             raise measure.MeasurementError("calibration ended too late for the tone window")
         if abs(figures.get("iin_end", 0.0) - 20e-6) > 0.2e-6:

@@ -100,7 +100,7 @@ XTxd n1 xl vss vss npn13G2 Nx=1 selft=0
 XTxe n1 xl vss vss npn13G2 Nx=1 selft=0
 XTxf n1 xl vss vss npn13G2 Nx=1 selft=0
 
-* capacitor array: C1 36 units, C2 18 units, Crep 3 units of 31.1 um square
+* capacitor array: C1 32 units, C2 16 units, Crep 3 units of 31.1 um square
 * Crep keeps its ratio to C1, because the ramp copy IC1/50 grew with the core.
 * C1 and C2 return to vl, the core's own ground, so noise on vl moves every
 * node of the core together and never reaches iout.
@@ -136,10 +136,6 @@ XC1ac n1 vl cap_cmim w=31.1u l=31.1u
 XC1ad n1 vl cap_cmim w=31.1u l=31.1u
 XC1ae n1 vl cap_cmim w=31.1u l=31.1u
 XC1af n1 vl cap_cmim w=31.1u l=31.1u
-XC1ag n1 vl cap_cmim w=31.1u l=31.1u
-XC1ah n1 vl cap_cmim w=31.1u l=31.1u
-XC1ai n1 vl cap_cmim w=31.1u l=31.1u
-XC1aj n1 vl cap_cmim w=31.1u l=31.1u
 XC2a n2 vl cap_cmim w=31.1u l=31.1u
 XC2b n2 vl cap_cmim w=31.1u l=31.1u
 XC2c n2 vl cap_cmim w=31.1u l=31.1u
@@ -156,8 +152,6 @@ XC2m n2 vl cap_cmim w=31.1u l=31.1u
 XC2n n2 vl cap_cmim w=31.1u l=31.1u
 XC2o n2 vl cap_cmim w=31.1u l=31.1u
 XC2p n2 vl cap_cmim w=31.1u l=31.1u
-XC2q n2 vl cap_cmim w=31.1u l=31.1u
-XC2r n2 vl cap_cmim w=31.1u l=31.1u
 XCra crep vss cap_cmim w=31.1u l=31.1u
 XCrb crep vss cap_cmim w=31.1u l=31.1u
 XCrc crep vss cap_cmim w=31.1u l=31.1u

@@ -172,7 +172,7 @@ XQ2_15_6 c2 base e2 vss npn13G2 Nx=1 selft=0
 XQ2_15_7 c2 base e2 vss npn13G2 Nx=1 selft=0
 
 * Rptat, 5 series units of rppd w=2u l=4u (about 552 ohm each at typ)
-* Rthr in calramp is 80 of the same unit (16 x Rptat).
+* Rthr in calramp is 72 of the same unit (14.4 x Rptat).
 XRPTAT1 e2 rptat1 vss rppd w=2u l=4u b=0
 XRPTAT2 rptat1 rptat2 vss rppd w=2u l=4u b=0
 XRPTAT3 rptat2 rptat3 vss rppd w=2u l=4u b=0
@@ -365,14 +365,38 @@ XRDET79 rdet78 rdet79 vss rppd w=2u l=4u b=0
 XRDET80 rdet79 vss vss rppd w=2u l=4u b=0
 
 * start-up leg
-* Node start is pulled up weakly (well under 1 uA) and pulled down by a
-* cascoded Q1 copy, so it falls only once both the base and the cascode
-* line are up.
-* While it is high it pulls the diode node and pcas down, which turns on
-* the mirrors and so the cascodes.
-XMPW start vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XQS cs base vss vss npn13G2 Nx=1 selft=0
-XMNCS start ncas cs vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* XMPS and XMPSC copy four units of the Q1 branch, gate and cascode alike,
+* and pull run up against the leak XMNL1 to XMNL4. While the branch is off,
+* start is high and pulls the diode node and pcas down. Once the branch
+* carries a quarter to a third of its final current, run rises to within
+* 0.1 V of vdd and start sits at vss, so XMNI1 and XMNI2 are cut off at
+* VGS = 0 and nothing of the leg is in saturation or in the loop. A Q1 copy
+* in this place sat in deep saturation on its leak and stopped mismatch
+* transients with 'timestep too small'. The copy carries the cascode because
+* a mirror gate that is on with pcas near vdd leaves the core at zero current.
+XMPS sense gate_in vdd vdd sg13_hv_pmos w=2u l=2u ng=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPSC run pcas sense vdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* leak, about 0.4 uA at the operating point
+* While start is high XMNLS shorts three of the four, for about 1.5 uA at
+* full vdd. The long stack alone fell to 0.07 uA at 2.5 V on a 10 us ramp,
+* and start let go at 4% of the final current.
+XMNL1 run vdd leak1 vss sg13_hv_nmos w=0.5u l=100u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNL2 leak1 vdd leak2 vss sg13_hv_nmos w=0.5u l=100u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNL3 leak2 vdd leak3 vss sg13_hv_nmos w=0.5u l=100u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNL4 leak3 vdd vss vss sg13_hv_nmos w=0.5u l=100u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNLS leak1 start vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 50 fF on run, or the copy's drain junctions lift run with a fast vdd ramp
+XCRUN run vss cap_cmim w=5.8u l=5.8u
+
+* inverter, trip well above vdd/2
+* XMSI_NB holds start high until nbias is up. The nbias gates charge about
+* 1 us after the core runs, vlow reads a good supply until then, and bias_ok
+* pulsed at 1.44 V on the fast_hot 10 us ramp without it.
+XMSI_P start run vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMSI_N start run release vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMSI_NB release nbias vss vss sg13_hv_nmos w=0.5u l=16u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 XMNI1 gate_out start vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNI2 pcas start vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -422,10 +446,13 @@ Cw_sup sup vss 5f
 Cw_sref sref vss 5f
 Cw_cmpo cmpo vss 5f
 Cw_vlow vlow vss 5f
-* short local nodes, about 5 fF each. A saturated npn13G2 collector with no
-* capacitance of its own (cs under QS, near 17 mV) stopped the search
-* transient of one mismatch sample with 'timestep too small' at 15 us.
-Cw_cs cs vss 5f
+* short local nodes, about 5 fF each
+Cw_run run vss 5f
+Cw_sense sense vss 2f
+Cw_release release vss 2f
+Cw_leak1 leak1 vss 2f
+Cw_leak2 leak2 vss 2f
+Cw_leak3 leak3 vss 2f
 Cw_cb cb vss 5f
 Cw_cd cd vss 5f
 Cw_c2 c2 vss 10f

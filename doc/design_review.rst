@@ -8,8 +8,8 @@ specification added cases R11 to R13. The review of the first cut's runs gave
 R14 to R23, and a review of the 60 uA core's text, by a reader who had only the
 specification and that text, gave R24 to R33. R34 to R38 are the faults that
 the model, the logic's own testbench and the flow found when they were built, and
-R39 to R43 come from the review of the drawn 60 uA core (findings 22 to 24, 27
-and 28; finding 18 of the first cut is R21). The table gives each failing case, how
+R39 to R46 come from the review of the drawn 60 uA core (findings 21 to 25 and
+27 to 29; finding 18 of the first cut is R21). The table gives each failing case, how
 serious it is, what was changed, and the run that covers it. Where a fix is not
 built yet, the item stands in ``signoff/pending``.
 

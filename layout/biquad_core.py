@@ -42,8 +42,8 @@ NPN_DUMMY_NET = "vss"
 
 # cap_cmim units: top plate, bottom plate, units
 CAPS = {
-    "C1": ("n1", "vl", 36),
-    "C2": ("n2", "vl", 18),
+    "C1": ("n1", "vl", 32),
+    "C2": ("n2", "vl", 16),
     "Crep": ("crep", "vss", 3),
 }
 CAP_SIDE = 31.1

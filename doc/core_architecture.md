@@ -1,7 +1,7 @@
 # Core architecture
 
 The release's filter core runs every translinear junction at 60 uA (k = 1) on
-C1 = 36 and C2 = 18 units of the 31.1 um cap_cmim square. It is the netlist
+C1 = 32 and C2 = 16 units of the 31.1 um cap_cmim square. It is the netlist
 circuit/biquad_core.spice, drawn by layout/biquad_core.py and extracted with
 capacitance only by `make extract`, and every bench simulates that extraction.
 Its cascodes, sinks, vl rail, cascode gate stack and ramp copy sit in the bias
@@ -98,15 +98,19 @@ cal_en is high. Crep grew with C1 (2 to 3 units), so the crossing time tracks
 Crep/IC1 while the cutoff tracks sqrt(u1 Id)/sqrt(C1 C2), and the two still
 share the unit capacitor and Q1's own current.
 
-Rthr is 80 units of the rppd that makes Rptat (5 units), 16 Rptat. The drawn
+Rthr is 72 units of the rppd that makes Rptat (5 units), 14.4 Rptat. The drawn
 core's coupling puts 4.69 pF on crep at tt, above the 4.35 pF of its three
 units, and with the schematic tree's 84 units the ramp crossed 9 to 12% late at
 every corner (design notes, "The 60 uA core, second round"). 77 units then put
 the search at code 18 at tt. The stiff vl rail took 4% off the cutoff that a
 given trim current gives (untrimmed at code 16, 9.59 MHz became 9.19 MHz at
 tt, ac bench, extracted core), and the search, which sees only the ramp, does
-not follow the rail. With 80 units the search ends at code 20 at tt, 31 at
-slow_cold and 11 at fast_hot (design notes, "The stiff vl rail").
+not follow the rail. With 80 units the search ended at code 20 at tt, 31 at
+slow_cold and 11 at fast_hot (design notes, "The stiff vl rail"). C1 and C2
+then went from 36 and 18 units to 32 and 16, and Rthr to 72 units, which
+scales the trim current and the ramp alike by 8/9 at the same cutoff. The
+search now ends at code 14 at tt, 24 at slow_cold and 6 at fast_hot (design
+notes, "Centring the trim range").
 
 The filters add one event to the sequence. When cal_en falls, both switches open
 and inject charge onto the filter capacitors, and the lines return through the

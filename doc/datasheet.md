@@ -36,7 +36,7 @@ A PTAT generator (a 1:8 delta-VBE pair of 16 against 128 unit npn13G2)
 supplies the reference current, and its supply detector raises bias_ok once
 vdd is high enough for every bias stack. The dac scales the core's currents by
 k = 0.70 + 0.60 code/31. The biquad core, drawn and extracted, holds the
-junctions and the capacitor array (C1 36 units, C2 18 units, Crep 3 units of a
+junctions and the capacitor array (C1 32 units, C2 16 units, Crep 3 units of a
 31.1 um square). calramp charges Crep with a copy of Q1's collector current and
 compares it through the comparator with the PTAT current on a resistor matched
 to the PTAT's own, and cal_sar (synthesised standard cells on vddd) runs the

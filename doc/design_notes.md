@@ -779,6 +779,82 @@ junctions, and longer devices in the PTAT mirror. Splits inside a family were
 not run, nor any corner but tt. The proxy and the family runs were scratch
 scripts and decks, not part of the repository.
 
+## Mismatch of the core's junctions, group by group
+
+The kit draws every npn13G2 instance's area with 10% sigma whatever its Nx,
+so a junction of n units carries 10%/sqrt(n). We found each junction group's
+weight by growing the group's area by 10% (Nx = 1.1 on every unit of the
+group, no mismatch library) and reading the ramp's crossing time at code 16,
+the untrimmed cutoff, the passband gain and the attenuation at twice the
+cutoff. Each run was one static search step and one .ac run on the schematic
+core at tt (scratch script around the cal bench's own functions, 2026-12-24;
+nominal 3.372 us, 9.309 MHz, -0.18 dB and 12.12 dB). The weights are the
+change in the logarithm per unit change of the logarithm of the area.
+
+| Group | Units | Crossing | Cutoff | Gain, dB for +10% | 2 fc, dB for +10% |
+|---|---|---|---|---|---|
+| D2, D3 | 6 each | +0.98 | -1.01 | +0.81 | -0.62 |
+| Ta, F, Tx | 6 each | -0.98 | +0.96 to +0.98 | -0.81 | +0.60 to +0.62 |
+| Tf | 6 | +0.98 | -1.02 | +0.81 | -0.62 |
+| D1 | 6 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Qin, Q01, Q02 | 4, 6, 6 | 0.00 | 0.00 | -0.83 | 0.01 |
+| Q1, Q2, Qo | 6, 6, 4 | 0.00 | 0.00 | +0.83 | -0.01 |
+| C1 | 36 | 0.00 | -1.03 | 0.00 | -0.62 |
+| C2 | 18 | 0.00 | -0.01 | 0.00 | +0.57 |
+| Crep | 3 | +0.95 | 0.00 | 0.00 | 0.00 |
+
+Six groups of the u1 loop (D2, D3, Ta, F, Tf, Tx) scale u1, and with it the
+cutoff, one for one. D1 cancels, because it is both in the loop and the
+reference of Tf. The ramp copies IC1, whose dc level moves with u1 exactly as
+the cutoff does, so these six leave the calibrated cutoff alone but move the
+code. At 6 units each they give the code sqrt(6) x 4.1% = 10% sigma, which is
+the 4 to 5 codes of CI's samples. The same six move Q (0.27 dB sigma each on
+2 fc, 0.65 dB together), which is why mismatch samples reach the lowpass
+row's 11.0 dB. The six groups of the signal chain (Qin, Q1, Q01, Q2, Q02, Qo)
+set only the gain, and with the u1 loop they give the gain about 1.3 dB sigma
+(the review measured 1.4 dB over eight samples). The capacitors' own
+mismatch is small, so they do not count here.
+
+The trim range leaves little for mismatch. The corners take the cutoff over
+the R C spread of the kit, about a factor 1.45 between slow_cold and
+fast_hot, out of the dac's 1.86 (0.7 to 1.3). With tt centred on code 14,
+slow_cold on 24 and fast_hot on 6 (next section), the code's sigma must stay under about
+3.4% of k for three sigma to stay inside codes 1 to 30 at both corners. That
+asks for about 64 units in each of the six u1 groups (3.1%, with the MOS
+copies' 1% beside it) and, for 0.5 dB of gain sigma, about four times the
+signal chain's units. That core has 576 npn13G2 units against today's 78. A
+first try (u1 groups at 48, chain at five times, 497 units) ran the static
+search step and .ac in 3.8 minutes against 2.0, so every whole-circuit bench
+would take about twice as long. This change is not in the release yet.
+
+## Centring the trim range
+
+With Rthr at 80 units the search ended on code 20 at tt, and slow_cold needed
+k = 1.32, past the dac's 1.30. The corners are a fixed ratio apart, so we
+moved all three down together. C1 and C2 went from 36 and 18 units to 32 and
+16, which raises the cutoff that a given trim current gives by 9/8, and Rthr
+went from 80 to 72 units, which shortens the crossing that a given current
+gives by the same 8/9. The calibrated cutoff stays where it was and k falls by
+8/9. The cal bench on the extracted core (`signoff sim` at tt, slow_cold and
+fast_hot, no samples, 2026-12-24) then ended on codes 14, 24 and 6, at 9.94,
+9.93 and 10.14 MHz, with 2 fc 12.22, 12.15 and 12.34 dB down and cal_fail low
+everywhere. This leaves 10 codes above slow_cold and 5 below fast_hot, which
+a code sigma of 10% of k (the mismatch of the u1 loop's six junction groups
+at 6 units each, see above) does not cover at three sigma.
+
+At the lower code the power and noise benches (tt, extracted core, each with
+its own search, which found code 14) read 1.809 mW against 1.969 mW at code
+20, and 46.46 dB of SNR (20.17 nA) against 46.79 dB (19.41 nA). The drift
+bench held code 15 and read 9.96 to 10.23 MHz from 105 C to -40 C, and the
+model bench agreed with the transistors within 0.09% at code 14.
+
+The same bench on the schematic core with 64 units in each u1 group and four
+times the signal chain's units (576 units, same 32 and 16 capacitor units
+and 72 units of Rthr) ended on codes 13, 22 and 4 at 9.97, 9.84 and
+9.89 MHz. It missed vce_startup at 1.72 V at slow_cold and 1.52 V at tt
+during power-up, so that core needs its power-up looked at before it can be
+drawn.
+
 ## Calibration on the 1 ms ramp
 
 `make slow-ramp` ran the cal bench with vdd and vddd ramped over 1 ms and 0.5 ms
@@ -803,9 +879,9 @@ The item is listed.
 
 ## The start-up device QS
 
-QS, the start-up leg's npn13G2 on the PTAT's base node, sits in deep saturation
-once the PTAT runs (collector at 17 mV), because its pull-up is a leak of well
-under 1 uA. Two search transients stopped there with 'timestep too small': CI's
+QS, the first start-up leg's npn13G2 on the PTAT's base node, sat in deep
+saturation once the PTAT ran (collector at 17 mV), because its pull-up was a
+leak of well under 1 uA. Two search transients stopped there with 'timestep too small': CI's
 sample 8 at 15.0 us before the PTAT's local nodes had wire loads, and sample
 70005 of the thirty-sample run at 18.6 us with them. We tried an NMOS on nbias
 in its place (2u/4u, a copy of the nbias leg). It ran sample 70005 to its end,
@@ -813,9 +889,54 @@ but in the whole CI run of that commit (clean clone, 2026-12-24) the PTAT loop
 bench gave +0.25 dB at tt and +13.9 dB at fast_hot at 1 kHz, against -6 dB,
 because the start leg then follows the mirror gate and closes a second loop
 onto the diode node, and CI's sample 2 ended at code 31 and 8.84 MHz. It was
-taken out again. QS stays, and the stop in sample 70005 stands as a listed item.
-A start-up leg whose pull-down does not saturate, and that has no gain from the
-mirror gate at the operating point, is the fix still to build.
+taken out again.
+
+QS has since been replaced. The leg now senses the Q1 branch through a PMOS copy
+of four units with its own cascode (gates on gate_in and pcas), which pulls node
+run up against a leak of four 0.5u/100u NMOS devices in series, and an inverter
+drives start. Once the PTAT runs, the copy sits in its linear region with run
+within 0.1 V of vdd, start is at vss, and the two pull-downs on the diode node
+and pcas are cut off at VGS = 0, so no device of the leg is saturated and none
+sees the loop. The block's supply current at tt moved by under 0.1 uA, since the
+leak (about 0.4 uA) takes the place of the old pull-up.
+
+Three earlier versions failed, each on a schematic run of `signoff sim` at tt,
+slow_cold and fast_hot:
+
+1. A copy on gate_in alone gave the PTAT loop bench -0.87 dB (tt) and
+   +12.6 dB (fast_hot). The bench solves a second operating point for its .ac
+   run with the gate held, and that one landed with the core at zero current
+   and pcas near vdd, a state that a held gate reads as running. The cascode
+   on the copy closes that gap (-11.8, -12.5 and -13.2 dB). The NMOS on nbias
+   tried before may have failed the same way.
+2. With the long leak alone, the leak fell to 0.07 uA at 2.5 V on the 10 us
+   ramp, start let go at 4% of the final current, and the ramp at fast_hot
+   took 9.3 us to settle. While start is high, a short NMOS (XMNLS) now
+   bypasses three of the four leak devices, for about 1.5 uA at full vdd.
+3. The core then started at 1.44 V, about 1 us before the large nbias gates
+   were charged, and vlow read a good supply until then, so bias_ok pulsed at
+   4 us on the fast_hot 10 us ramp. An NMOS on nbias (XMSI_NB) in series with
+   the inverter's pull-down now holds start until nbias is up, and 50 fF on
+   run keeps the copy's drain junctions from lifting it on a fast ramp.
+
+The figures of the final leg (schematic, `signoff sim`):
+
+| Bench | tt | slow_cold | fast_hot | With QS |
+|---|---|---|---|---|
+| ptat_start, settle (us) | 5.80 | 8.22 | 6.19 | 6.32, 8.18, 6.15 |
+| ptat_loop, peak gain (dB) | -17.2 | -12.5 | -10.8 | -12.0, -20.4, -10.8 |
+| dropout, bias_ok and cal_en at 2.7 V | never rose | | | never rose |
+
+The planted start-up fault (the inverter's pull-up cut from start) fails
+ptat_startup at every corner (998.9 us at tt, 994.0 us at fast_hot, and no
+bias_ok edge at slow_cold). The cal bench ran the five seed-7 samples at tt
+(seeds 70001 to 70005) to their ends, sample 70005 included, with codes 31, 18,
+12, 19 and 12 and cutoffs of 8.96, 10.15, 10.06, 9.91 and 9.98 MHz. Sample 70001
+ended on code 31 with cal_fail high. Note that the added devices shift the
+mismatch draws of every device instanced after the leg, so these five circuits
+are not those of the thirty-sample run above. Five samples at fast_hot with
+seed 11 (seeds 110001 to 110005) ended on codes 9, 10, 8, 9 and 12 at 9.81,
+9.90, 10.00, 10.21 and 10.13 MHz, none with cal_fail.
 
 ## Run times of this release
 
