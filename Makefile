@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/mamelo.toml
 
-.PHONY: all deps rtl layout extract test pytest signoff run crossings slow-ramp mismatch30 thd-points power-codes datasheet clean
+.PHONY: all deps rtl layout extract test pytest signoff run crossings slow-ramp mismatch30 mismatch-corners thd-points power-codes datasheet clean
 
 all: rtl
 
@@ -61,6 +61,10 @@ slow-ramp: rtl extract
 # thirty samples drawn apart from CI's ten
 mismatch30: rtl extract
 	signoff sim $(CONFIG) cal --corner tt --samples 30 --seed 7 --out build/signoff/mismatch30
+
+# ten samples at each far corner, seeds apart from CI's and mismatch30's
+mismatch-corners: rtl extract
+	signoff sim $(CONFIG) cal --corner slow_cold,fast_hot --samples 10 --seed 13 --out build/signoff/mismatch_corners
 
 # THD against m at 1 and 5 MHz on the transistors, the points of doc/datasheet_thd.png
 thd-points: rtl extract
