@@ -37,12 +37,16 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 The biquad core is drawn (`make layout`, a klayout.db script in layout/) and
 extracted with capacitance only (`make extract`), and every bench below
 simulates that extraction with the other blocks as schematics carrying
-estimated wire loads. The figures come from the whole CI run of this release
-(`signoff run signoff/mamelo.toml` through `make test`, on a clean clone of
-commit cb1e9be, 2026-12-24), which ends `SIGNOFF OPEN` with only a pending
-row open: every row of the specification is met at every corner, the mismatch
-samples included, and the three planted faults are caught. The project's own
-5 MHz distortion row is missed at fast_hot and listed as pending. The calibrated cutoff is measured at -3 dB
+estimated wire loads. The figures come from the whole CI run of commit
+cb1e9be (`signoff run signoff/mamelo.toml` through `make test`, on a clean
+clone, 2026-12-24), which ended `SIGNOFF OPEN` with only a pending row open.
+The trim range was centred after that run (C1 and C2 at 32 and 16 units, Rthr
+at 72 units) and the PTAT's start-up leg lost its saturated device. The CI run
+of commit 3ea28d3, which has both, gave codes 14, 24 and 6 at tt, slow_cold
+and fast_hot with no cal_fail, 1.809 mW and 46.46 dB at tt, and ten tt
+samples from 9.93 to 10.20 MHz (codes 6 to 23). The table below does not show
+those figures yet (design notes, "Centring the trim range"). The project's
+own 5 MHz distortion row is missed at fast_hot and listed as pending. The calibrated cutoff is measured at -3 dB
 from an .ac run of the calibrated circuit, and at 80 C and above, where ngspice
 finds no operating point, from its response to a multi-tone transient (a
 0.5 MHz reference and tones every 0.5 MHz from 5 to 30 MHz). Limits are the

@@ -74,7 +74,9 @@ search.
 
 Every figure below comes from the whole CI run of commit cb1e9be
 (`signoff run signoff/mamelo.toml` in CI on a clean clone, 2026-12-24) unless it
-says otherwise. The biquad core in those runs is the extracted layout
+says otherwise. That run predates the centred trim range (C1 and C2 at 32 and
+16 units, Rthr at 72 units, codes 14, 24 and 6 at tt, slow_cold and fast_hot
+in the CI run of commit 3ea28d3), whose figures are in the design notes. The biquad core in those runs is the extracted layout
 (capacitance only) and the other blocks are schematics with estimated wire
 loads. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives and
 HBT wcs) and fast_hot (ff, 3.6 V, 105 C, bcs). Mismatch figures come from the

@@ -855,6 +855,31 @@ and 72 units of Rthr) ended on codes 13, 22 and 4 at 9.97, 9.84 and
 during power-up, so that core needs its power-up looked at before it can be
 drawn.
 
+The CI run of commit 3ea28d3 (clean clone, `HOME` empty, `CI=true bash
+.ci/run`, 2026-12-24, with other runs beside it for most of its 29.5 minutes)
+ended `SIGNOFF PASS` for the drawn core and `SIGNOFF OPEN` for the whole
+circuit, 24 of 25 rows met, the open one the pending fast_hot figure of
+thd_5mhz (-35.0 dBc). Its ten tt samples ended on codes 14, 13, 9, 14, 16, 23,
+11, 6, 9 and 12 at 9.93 to 10.20 MHz. The 100 MHz response read -40.15 dB at
+fast_hot (code 16) against -40 dB, close to its limit, because the smaller
+capacitor array raises the untrimmed cutoff at code 16.
+
+## The input buffer, not in the release
+
+A super-diode in front of the core (Qin's collector on the input pin, its base
+on a new core port driven by a one-unit npn sense device, a 1:1 pmos mirror
+and an 8.3 kohm and ten-diode load) holds the input node still against the
+bench source's 1 pF. On the extracted core at code 16 it gave THD at 5 MHz of
+-41.6, -45.3 and -38.4 dBc at tt, slow_cold and fast_hot, with 54.1, 49.1 and
+54.7 deg of margin in its own loop. With C2 raised to 17 units to take back
+the Q that it adds, the cal bench ended on codes 14, 24 and 6 at 10.06, 10.01
+and 10.30 MHz with 2 fc 12.32 to 12.34 dB down. The CI run of that circuit
+(commit ff3b1eb, kept apart from the release) read -39.1 dB at 100 MHz at
+fast_hot (code 16) against the -40 dB that the rejection row holds, with
+-43.9 and -41.7 dB at tt and slow_cold, so the buffer is not in the release.
+Its 1.5 kohm series resistor and the smaller capacitor array each lift the
+stopband, and that has to be won back before it can land.
+
 ## Calibration on the 1 ms ramp
 
 `make slow-ramp` ran the cal bench with vdd and vddd ramped over 1 ms and 0.5 ms
