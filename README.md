@@ -88,8 +88,8 @@ stiff vl rail"). At fast_hot the 5 MHz distortion is set by the bench source's
 `signoff/pending`. The power bench reads at the code that its own search finds;
 over codes 0, 8, 16, 24 and 31 the power is 1.44, 1.65, 1.86, 2.07 and
 2.26 mW (`make power-codes`, tt), so the mismatch samples' codes 12 to 26 span
-about 1.76 to 2.13 mW and three of the ten samples draw more than 2.0 mW. At
-slow_cold the search ends on code 31 with cal_fail high. The
+about 1.76 to 2.13 mW and three of the ten samples draw more than 2.0 mW. In that run
+slow_cold ended on code 31 with cal_fail high, which the centring removed. The
 model's THD is far lower than the transistors' (design notes, "Distortion: the
 model against the transistors"), so the dynamic range row rests on the class-A
 limit alone.

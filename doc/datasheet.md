@@ -190,8 +190,9 @@ cap_cmim of 365 by 365 um (133,225 um2 of capacitor, read off the netlist).
 The items still open are listed with their reasons in signoff/pending. The
 ones an integrator will notice: at 105 C the distortion at 5 MHz and m = 50%
 is -35.3 dBc, where the project holds -37 dBc (the source's 1 pF on iin sets
-it), the search ends on code 31 with cal_fail at slow_cold, mismatch samples
-at tt reach codes where the power passes 2.0 mW, and on a 1 ms supply ramp the
+it), the code spreads about 10% of the trim factor over mismatch, so three
+sigma of it does not fit between the slow_cold and fast_hot codes and the
+ends of the trim range, and on a 1 ms supply ramp the
 output current overshoots to about 15 times its level for a few hundred
 microseconds before the bias is up. Above 150 MHz the response levels off near
 -43 dB (tt), where the vl rail's capacitor and the core's own parasitics take
