@@ -5,9 +5,23 @@
 * solver near zero current during power-up, and at 10 uA a unit the self-heating
 * is far below 0.1 K.
 
-* Node levels above vss, at tt and code 16: vl 0.76 V, iin 1.47 V, n1 n2 0.74 V,
-* i01 i02 1.47 V, i03 2.18 V, xh 1.45 V, xl 0.73 V. Every junction at 60 uA (k = 1) is six Nx=1 units,
-* Qin and Qo at D = 20 uA are four.
+* Node levels above vss, at tt and code 16: see the design notes' table of
+* operating points. Each junction of the signal chain at 60 uA (k = 1) is six
+* Nx=1 units, Qin and Qo at D = 20 uA are four, and each junction of the u1
+* loop is 96 units.
+
+* eight npn13G2 units in parallel, the building block of the u1 loop's junctions
+.subckt npn8 c b e vss
+XQ1 c b e vss npn13G2 Nx=1 selft=0
+XQ2 c b e vss npn13G2 Nx=1 selft=0
+XQ3 c b e vss npn13G2 Nx=1 selft=0
+XQ4 c b e vss npn13G2 Nx=1 selft=0
+XQ5 c b e vss npn13G2 Nx=1 selft=0
+XQ6 c b e vss npn13G2 Nx=1 selft=0
+XQ7 c b e vss npn13G2 Nx=1 selft=0
+XQ8 c b e vss npn13G2 Nx=1 selft=0
+.ends npn8
+
 .subckt biquad_core vss vl iin c1 co i01 i02 i03 n1 n2 xh cta cf xl crep
 * input device, log compression of D(1 + m sin wt)
 XQin1 iin iin vl vss npn13G2 Nx=1 selft=0
@@ -55,50 +69,97 @@ XQod co i02 vl vss npn13G2 Nx=1 selft=0
 * Loop D1 D2 D3 (up) against Ta, F, Tx (down). Ta carries IC2, F carries If = I03,
 * so Tx sinks u1 = I03^2/IC2 = I03 exp((vn2 - vn1)/VT) from node 1.
 * F's emitter current comes from Tf, a copy of D1, instead of a MOS sink.
-XD1a s1 s1 vss vss npn13G2 Nx=1 selft=0
-XD1b s1 s1 vss vss npn13G2 Nx=1 selft=0
-XD1c s1 s1 vss vss npn13G2 Nx=1 selft=0
-XD1d s1 s1 vss vss npn13G2 Nx=1 selft=0
-XD1e s1 s1 vss vss npn13G2 Nx=1 selft=0
-XD1f s1 s1 vss vss npn13G2 Nx=1 selft=0
-XD2a s2 s2 s1 vss npn13G2 Nx=1 selft=0
-XD2b s2 s2 s1 vss npn13G2 Nx=1 selft=0
-XD2c s2 s2 s1 vss npn13G2 Nx=1 selft=0
-XD2d s2 s2 s1 vss npn13G2 Nx=1 selft=0
-XD2e s2 s2 s1 vss npn13G2 Nx=1 selft=0
-XD2f s2 s2 s1 vss npn13G2 Nx=1 selft=0
-XD3a i03 i03 s2 vss npn13G2 Nx=1 selft=0
-XD3b i03 i03 s2 vss npn13G2 Nx=1 selft=0
-XD3c i03 i03 s2 vss npn13G2 Nx=1 selft=0
-XD3d i03 i03 s2 vss npn13G2 Nx=1 selft=0
-XD3e i03 i03 s2 vss npn13G2 Nx=1 selft=0
-XD3f i03 i03 s2 vss npn13G2 Nx=1 selft=0
-XTaa cta i03 xh vss npn13G2 Nx=1 selft=0
-XTab cta i03 xh vss npn13G2 Nx=1 selft=0
-XTac cta i03 xh vss npn13G2 Nx=1 selft=0
-XTad cta i03 xh vss npn13G2 Nx=1 selft=0
-XTae cta i03 xh vss npn13G2 Nx=1 selft=0
-XTaf cta i03 xh vss npn13G2 Nx=1 selft=0
-XFa cf xh xl vss npn13G2 Nx=1 selft=0
-XFb cf xh xl vss npn13G2 Nx=1 selft=0
-XFc cf xh xl vss npn13G2 Nx=1 selft=0
-XFd cf xh xl vss npn13G2 Nx=1 selft=0
-XFe cf xh xl vss npn13G2 Nx=1 selft=0
-XFf cf xh xl vss npn13G2 Nx=1 selft=0
+* The kit draws 10% area sigma for every npn13G2 instance whatever its Nx, and
+* D2, D3, Ta, F, Tf and Tx each move u1, the untrimmed cutoff and so the trim
+* code one for one. 96 units a junction keep the code's spread near 2.5% of k,
+* which the trim range holds at three sigma beside the corners' R C spread.
+* D1 cancels but stays at 96 so that Tf copies it 1:1.
+XD1_01 s1 s1 vss vss npn8
+XD1_02 s1 s1 vss vss npn8
+XD1_03 s1 s1 vss vss npn8
+XD1_04 s1 s1 vss vss npn8
+XD1_05 s1 s1 vss vss npn8
+XD1_06 s1 s1 vss vss npn8
+XD1_07 s1 s1 vss vss npn8
+XD1_08 s1 s1 vss vss npn8
+XD1_09 s1 s1 vss vss npn8
+XD1_10 s1 s1 vss vss npn8
+XD1_11 s1 s1 vss vss npn8
+XD1_12 s1 s1 vss vss npn8
+XD2_01 s2 s2 s1 vss npn8
+XD2_02 s2 s2 s1 vss npn8
+XD2_03 s2 s2 s1 vss npn8
+XD2_04 s2 s2 s1 vss npn8
+XD2_05 s2 s2 s1 vss npn8
+XD2_06 s2 s2 s1 vss npn8
+XD2_07 s2 s2 s1 vss npn8
+XD2_08 s2 s2 s1 vss npn8
+XD2_09 s2 s2 s1 vss npn8
+XD2_10 s2 s2 s1 vss npn8
+XD2_11 s2 s2 s1 vss npn8
+XD2_12 s2 s2 s1 vss npn8
+XD3_01 i03 i03 s2 vss npn8
+XD3_02 i03 i03 s2 vss npn8
+XD3_03 i03 i03 s2 vss npn8
+XD3_04 i03 i03 s2 vss npn8
+XD3_05 i03 i03 s2 vss npn8
+XD3_06 i03 i03 s2 vss npn8
+XD3_07 i03 i03 s2 vss npn8
+XD3_08 i03 i03 s2 vss npn8
+XD3_09 i03 i03 s2 vss npn8
+XD3_10 i03 i03 s2 vss npn8
+XD3_11 i03 i03 s2 vss npn8
+XD3_12 i03 i03 s2 vss npn8
+XTa_01 cta i03 xh vss npn8
+XTa_02 cta i03 xh vss npn8
+XTa_03 cta i03 xh vss npn8
+XTa_04 cta i03 xh vss npn8
+XTa_05 cta i03 xh vss npn8
+XTa_06 cta i03 xh vss npn8
+XTa_07 cta i03 xh vss npn8
+XTa_08 cta i03 xh vss npn8
+XTa_09 cta i03 xh vss npn8
+XTa_10 cta i03 xh vss npn8
+XTa_11 cta i03 xh vss npn8
+XTa_12 cta i03 xh vss npn8
+XF_01 cf xh xl vss npn8
+XF_02 cf xh xl vss npn8
+XF_03 cf xh xl vss npn8
+XF_04 cf xh xl vss npn8
+XF_05 cf xh xl vss npn8
+XF_06 cf xh xl vss npn8
+XF_07 cf xh xl vss npn8
+XF_08 cf xh xl vss npn8
+XF_09 cf xh xl vss npn8
+XF_10 cf xh xl vss npn8
+XF_11 cf xh xl vss npn8
+XF_12 cf xh xl vss npn8
 * Tf sinks F's emitter current as a copy of D1, so D1's noise cancels in the
 * loop and the stack current's noise enters u1 twice instead of three times.
-XTfa xl s1 vss vss npn13G2 Nx=1 selft=0
-XTfb xl s1 vss vss npn13G2 Nx=1 selft=0
-XTfc xl s1 vss vss npn13G2 Nx=1 selft=0
-XTfd xl s1 vss vss npn13G2 Nx=1 selft=0
-XTfe xl s1 vss vss npn13G2 Nx=1 selft=0
-XTff xl s1 vss vss npn13G2 Nx=1 selft=0
-XTxa n1 xl vss vss npn13G2 Nx=1 selft=0
-XTxb n1 xl vss vss npn13G2 Nx=1 selft=0
-XTxc n1 xl vss vss npn13G2 Nx=1 selft=0
-XTxd n1 xl vss vss npn13G2 Nx=1 selft=0
-XTxe n1 xl vss vss npn13G2 Nx=1 selft=0
-XTxf n1 xl vss vss npn13G2 Nx=1 selft=0
+XTf_01 xl s1 vss vss npn8
+XTf_02 xl s1 vss vss npn8
+XTf_03 xl s1 vss vss npn8
+XTf_04 xl s1 vss vss npn8
+XTf_05 xl s1 vss vss npn8
+XTf_06 xl s1 vss vss npn8
+XTf_07 xl s1 vss vss npn8
+XTf_08 xl s1 vss vss npn8
+XTf_09 xl s1 vss vss npn8
+XTf_10 xl s1 vss vss npn8
+XTf_11 xl s1 vss vss npn8
+XTf_12 xl s1 vss vss npn8
+XTx_01 n1 xl vss vss npn8
+XTx_02 n1 xl vss vss npn8
+XTx_03 n1 xl vss vss npn8
+XTx_04 n1 xl vss vss npn8
+XTx_05 n1 xl vss vss npn8
+XTx_06 n1 xl vss vss npn8
+XTx_07 n1 xl vss vss npn8
+XTx_08 n1 xl vss vss npn8
+XTx_09 n1 xl vss vss npn8
+XTx_10 n1 xl vss vss npn8
+XTx_11 n1 xl vss vss npn8
+XTx_12 n1 xl vss vss npn8
 
 * capacitor array: C1 32 units, C2 16 units, Crep 3 units of 31.1 um square
 * Crep keeps its ratio to C1, because the ramp copy IC1/50 grew with the core.
