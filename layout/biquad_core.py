@@ -20,23 +20,25 @@ NPN = {
     "Q2": ("xh", "i01", "n2", 6),
     "Q02": ("i02", "i02", "n2", 6),
     "Qo": ("co", "i02", "vl", 4),
-    "D1": ("s1", "s1", "vss", 6),
-    "D2": ("s2", "s2", "s1", 6),
-    "D3": ("i03", "i03", "s2", 6),
-    "Ta": ("cta", "i03", "xh", 6),
-    "F": ("cf", "xh", "xl", 6),
-    "Tf": ("xl", "s1", "vss", 6),
-    "Tx": ("n1", "xl", "vss", 6),
+    "D1": ("s1", "s1", "vss", 96),
+    "D2": ("s2", "s2", "s1", 96),
+    "D3": ("i03", "i03", "s2", 96),
+    "Ta": ("cta", "i03", "xh", 96),
+    "F": ("cf", "xh", "xl", 96),
+    "Tf": ("xl", "s1", "vss", 96),
+    "Tx": ("n1", "xl", "vss", 96),
 }
 
-# groups that must match share a row, interleaved about its centre
+# Groups that must match share a row, interleaved about its centre. A set of
+# groups longer than ROW_UNITS is spread evenly over several rows, and the sets
+# of one entry take turns row by row, so that all their groups share a centroid.
 ROWS = [
-    ["Qin", "Q1"],
-    ["Q01", "Q2"],
-    ["Q02", "Qo"],
-    ["D1", "Tf", "Tx"],
-    ["D2", "D3", "Ta", "F"],
+    [["Qin", "Q1"]],
+    [["Q01", "Q2"]],
+    [["Q02", "Qo"]],
+    [["D1", "Tf", "Tx"], ["D2", "D3", "Ta", "F"]],
 ]
+ROW_UNITS = 48
 NPN_DUMMIES = 1  # at each row end
 NPN_DUMMY_NET = "vss"
 
@@ -103,11 +105,32 @@ def deal(counts):
     return order
 
 
-def npn_row(groups):
-    half = deal({name: NPN[name][3] // 2 for name in groups})
-    centre = [name for name in groups if NPN[name][3] % 2]
+def mirrored(counts):
+    """Deal half of each count, put odd ones in the middle, then the half again reversed."""
+    half = deal({name: count // 2 for name, count in counts.items()})
+    centre = [name for name, count in counts.items() if count % 2]
+    return half + centre + half[::-1]
+
+
+def npn_rows():
+    """Unit names along each row from the top, None for a dummy."""
+    rows = []
     dummies = [None] * NPN_DUMMIES
-    return dummies + half + centre + half[::-1] + dummies
+    for entry in ROWS:
+        row_count = {index: math.ceil(sum(NPN[name][3] for name in groups) / ROW_UNITS)
+                     for index, groups in enumerate(entry)}
+        made = dict.fromkeys(row_count, 0)
+        for index in mirrored(row_count):
+            groups, count, turn = entry[index], row_count[index], made[index]
+            made[index] += 1
+
+            # an even share of every group; the deal starts one group later each row
+            first = turn % len(groups)
+            groups = groups[first:] + groups[:first]
+            share = {name: NPN[name][3] * (turn + 1) // count - NPN[name][3] * turn // count
+                     for name in groups}
+            rows.append(dummies + mirrored(share) + dummies)
+    return rows
 
 
 def cap_grid():
@@ -237,7 +260,7 @@ def draw_npn_unit(d, npn, x, y, nets, track_y):
 
 
 def draw_npn_rows(d, npn, top_y, x_left):
-    rows = [npn_row(groups) for groups in ROWS]
+    rows = npn_rows()
     row_nets = []
     for row in rows:
         nets = []
