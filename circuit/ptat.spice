@@ -223,10 +223,11 @@ XRQ ncasq ncas vss rppd w=0.5u l=300u b=0
 * unit. vlow is high while vdd is below sup plus the PTAT drop across XRP1 to
 * XRP4, which covers the dac's own headroom and the VBE that the replica's
 * units lose against D1 to D3 at eight times their current density.
-* bias_ok rises at 2.94 V at slow_cold and 2.89 V at fast_hot, about 50 mV
-* above where it falls. The biquad's gain leaves its 3.0 V value by 1% near
-* 2.88 V (slow_cold) and 2.81 V (fast_hot), because the cascode gate stack
-* runs against vdd there, so the trip is placed between that and 3.0 V.
+* bias_ok rises at 2.93 V at slow_cold, 2.89 V at tt and 2.86 V at fast_hot,
+* 50 to 80 mV above where it falls. The biquad's gain leaves its 3.0 V value
+* by 1% near 2.88 V (slow_cold) and 2.81 V (fast_hot), because the cascode
+* gate stack runs against vdd there, so the trip is placed between that and
+* 3.0 V.
 XMPSUP sup gate_in vdd vdd sg13_hv_pmos w=4u l=8u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XQU3_0 sup sup u2 vss npn13G2 Nx=1 selft=0
 XQU3_1 sup sup u2 vss npn13G2 Nx=1 selft=0
@@ -236,9 +237,15 @@ XQU1_0 u1 u1 vss vss npn13G2 Nx=1 selft=0
 XQU1_1 u1 u1 vss vss npn13G2 Nx=1 selft=0
 
 * reference below vdd
-* Most of the trip spread is the spread of the current through XRP1 to XRP4,
-* so it comes from large long devices, and every nbias device has l=16u.
-XMPIP nbias gate_in vdd vdd sg13_hv_pmos w=4u l=8u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The trip follows the current through XRP1 to XRP4, so it comes from large
+* long devices, and every nbias device has l=16u. At slow_cold the core mirror
+* sits in triode on 0.19 to 0.30 V of VSD, set by pcas and so by XQB's area,
+* and a copy without a cascode follows pcas rather than Iptat (13% more current
+* in one mismatch sample). XMPCIP holds XMPIP on pcas as well, and at w=0.7u
+* the copy does not follow pcas. With 0.5u or 1u it moves by -2.5% or +3% for
+* 40 mV less VSD in the core mirror.
+XMPIP s_nbias gate_in vdd vdd sg13_hv_pmos w=4u l=8u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMPCIP nbias pcas s_nbias vdd sg13_hv_pmos w=0.7u l=1u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 XMNIP nbias nbias vss vss sg13_hv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRP1 vdd rp1 vss rppd w=0.5u l=99u b=0
 XRP2 rp1 rp2 vss rppd w=0.5u l=99u b=0
@@ -469,6 +476,7 @@ Cw_s_icas s_icas vss 5f
 Cw_s_ithr s_ithr vss 5f
 Cw_s_icmp s_icmp vss 5f
 Cw_nbias nbias vss 5f
+Cw_s_nbias s_nbias vss 5f
 Cw_stail stail vss 5f
 Cw_cmpa cmpa vss 5f
 Cw_hys hys vss 5f
