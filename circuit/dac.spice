@@ -71,6 +71,14 @@ XRiu vdd siu vss rppd w=2u l=24u b=0
 XMPiu diu glf siu vdd sg13_hv_pmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
 XMPciu iu vcasp diu vdd sg13_hv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u
 
+* start-up feed of the u1 stack, off once en rises
+* The copies reach the core 1.5 to 3 us after the sinks, and the 96-unit D1 to
+* D3 stack charges slowly on its own. Until then Q2 pulls xh to vss while the
+* cascodes already hold cta and cf up, which put 1.59 V on Ta at slow_cold.
+* A quarter of the master from the fast gate line keeps the stack up early.
+XMPst dst gline vdd vdd sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+XMSst i03 en dst vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
+
 * copy gate filter, 40 kHz, shorted while hold_b is low (calibration) so the copies follow the code.
 * It keeps the noise of iref, the finger array and the master off every copy but id.
 XRgf gline glf vss rppd w=0.5u l=770u b=0
@@ -97,4 +105,5 @@ Cw_vcasp vcasp vss 10f
 Cw_ngate ngate vss 10f
 Cw_iref iref vss 5f
 Cw_ngw ngw vss 5f
+Cw_dst dst vss 5f
 .ends

@@ -13,7 +13,7 @@ CODE_BITS = 5
 JUNCTIONS = ("Qin", "Q1", "Q01", "Q2", "Q02", "Qo", "D1", "D2", "D3", "Ta", "F", "Tf", "Tx")
 NETLIST_UNITS = {
     "Qin": 4, "Q1": 6, "Q01": 6, "Q2": 6, "Q02": 6, "Qo": 4,
-    "D1": 6, "D2": 6, "D3": 6, "Ta": 6, "F": 6, "Tf": 6, "Tx": 6,
+    "D1": 96, "D2": 96, "D3": 96, "Ta": 96, "F": 96, "Tf": 96, "Tx": 96,
 }
 BIAS_LINES = ("i01", "i02", "i03", "sink_n1", "sink_n2")
 SHOT_SOURCES = tuple(f"{name} {terminal}" for name in JUNCTIONS for terminal in ("collector", "base"))
