@@ -169,12 +169,16 @@ def temperature_of(header):
     return float(match.group(1))
 
 
-def input_level(env, folder, header):
-    """dc level of iin from a settling run of the static deck at code 16.
+def untrimmed_levels(env, folder, header):
+    """Settled levels of the static deck at code 16.
 
-    The 1 uF of the source network starts charged to it.
+    The 1 uF of the source network starts charged to their level of iin (src).
     """
-    return settling.settled_levels(folder, static_body(header, env, 16))["src"]
+    return settling.settled_levels(folder, static_body(header, env, 16))
+
+
+def input_level(env, folder, header):
+    return untrimmed_levels(env, folder, header)["src"]
 
 
 def transient_deck(env, header, source_level, tones=(), ramp=STANDARD, saves=None,
@@ -423,18 +427,23 @@ def calibrate(env, folder, header, source_level, ramp=STANDARD, trace=None):
     return code, figures, vce
 
 
-def response(env, folder, header, code, name, iout_reference=None):
+def response(env, folder, header, code, name, iout_reference=None, untrimmed=None):
     """Cutoff and attenuation at twice the cutoff of the static circuit at the code found.
 
-    Below HOT_C the response comes from .ac, seeded by a settling run at the
-    code found (seeds from code 16 sent Newton to a wrong state at slow_cold).
-    From HOT_C up it comes from the tone run.
+    Below HOT_C the response comes from .ac, seeded by the levels of the code
+    found (seeds from code 16 sent Newton to a wrong state at slow_cold). Those
+    come from a short run from the untrimmed levels where the bench has them for
+    the same header, else from a settling run. From HOT_C up it comes from the
+    tone run, which starts from the levels of a whole settling run.
     """
-    levels = settling.settled_levels(folder, static_body(header, env, code))
-    if temperature_of(header) < HOT_C:
-        figures = run_ngspice(folder, name, ac_deck(header, env, code, levels))
+    body = static_body(header, env, code)
+    hot = temperature_of(header) >= HOT_C
+    if untrimmed is None or hot:
+        levels = settling.settled_levels(folder, body)
     else:
-        figures = run_ngspice(folder, name, tone_deck(header, env, code, levels))
+        levels = settling.resettled_levels(folder, body, untrimmed)
+    deck = tone_deck if hot else ac_deck
+    figures = run_ngspice(folder, name, deck(header, env, code, levels))
     for key in ("iout_dc", "iin_dc"):
         if key not in figures:
             raise measure.MeasurementError(f"{name} did not report {key}")
@@ -450,10 +459,7 @@ def response(env, folder, header, code, name, iout_reference=None):
         raise measure.MeasurementError(
             f"dc output {figures['iout_dc']:.4e} A differs from the calibrated run's "
             f"{iout_reference:.4e} A, so the two runs are not the same sample")
-    if temperature_of(header) < HOT_C:
-        frequency, gain = ac_response(folder)
-    else:
-        frequency, gain = tone_response(folder)
+    frequency, gain = tone_response(folder) if hot else ac_response(folder)
     table = "".join(f"{f:.6e} {g:.9e}\n" for f, g in zip(frequency, gain))
     (folder / f"{name}_response.txt").write_text(table)
     fc = measure.cutoff_hz(frequency, gain, TONES_HZ[0])
@@ -468,9 +474,10 @@ def main(mode):
         header = header_at(env["SIGNOFF_HEADER"])
         ramp = SLOW if mode == "slow" else STANDARD
         trace = TRACE_FILE if mode == "cal" else None
-        code, figures, vce = calibrate(env, folder, header, input_level(env, folder, header), ramp,
-                                       trace)
-        fc, atten = response(env, folder, header, code, "calibrated", iout_reference=figures["iout_end"])
+        untrimmed = untrimmed_levels(env, folder, header)
+        code, figures, vce = calibrate(env, folder, header, untrimmed["src"], ramp, trace)
+        fc, atten = response(env, folder, header, code, "calibrated", iout_reference=figures["iout_end"],
+                             untrimmed=untrimmed)
         device, largest = measure.largest(vce)
         print(figure_line("code", code))
         print(figure_line("cal_fail", measure.logic_high(figures["cal_fail_v"], float(env["SIGNOFF_VDDD"]))))

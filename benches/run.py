@@ -36,6 +36,13 @@ RAMP_US = 10
 # the calibration window of the settling run, see calibration_window
 CAL_FROM_US = 11
 CAL_TO_US = 15
+# A settled circuit moved to another code settles again from its old levels:
+# the window shorts the copies' gate filters while they follow the code.
+RESETTLE_FROM_US = 0.2
+RESETTLE_TO_US = 2.0
+RESETTLE_US = 4.0
+# only the last stretch of a settling run is kept, for its final levels
+KEEP_US = 0.1
 # decks that hold only a transient, which starts from the settled levels
 TRANSIENT_BENCHES = ("thd", "thd5", "thd_sweep", "step")
 # decks whose code comes from the trim search, or from the header for an `at` row
@@ -104,8 +111,8 @@ def ramped(body):
     return body
 
 
-def calibration_window(body, calibrating=False):
-    """cal_en high from CAL_FROM_US to CAL_TO_US, as the logic raises it once bias_ok has
+def calibration_window(body, calibrating=False, start_us=CAL_FROM_US, stop_us=CAL_TO_US):
+    """cal_en high from start_us to stop_us, as the logic raises it once bias_ok has
     held; the code stays the deck's own. Until bias_ok the dac's copies follow its
     master through a slow path; the window's short brings their gate filter to the
     master's level as calibration does, and the filter then holds it. A calibrating
@@ -113,8 +120,8 @@ def calibration_window(body, calibrating=False):
     line = "Vcal_en cal_en_drive 0 0"
     if line not in body:
         raise measure.MeasurementError(f"the deck has no '{line}' line for the calibration window")
-    rise = f"0 0 {CAL_FROM_US}u 0 {CAL_FROM_US + 0.01}u {{vddd}}"
-    fall = "" if calibrating else f" {CAL_TO_US}u {{vddd}} {CAL_TO_US + 0.01}u 0"
+    rise = f"0 0 {start_us}u 0 {start_us + 0.01}u {{vddd}}"
+    fall = "" if calibrating else f" {stop_us}u {{vddd}} {stop_us + 0.01}u 0"
     return body.replace(line, f"Vcal_en cal_en_drive 0 pwl({rise}{fall})")
 
 
@@ -139,17 +146,39 @@ def without_stimulus(body):
 def settled_levels(folder, body, calibrating=False):
     """Final node levels of a power-up from the zero state, the stimulus left out."""
     deck = "\n".join([calibration_window(ramped(without_stimulus(body)), calibrating),
-                      ".options method=gear maxord=1 reltol=1e-4", ".control",
-                      f"tran 2n {SETTLE_US}u 0 20n uic",
+                      ".options method=gear maxord=1 reltol=1e-4 klu", ".control",
+                      f"tran 2n {SETTLE_US}u {SETTLE_US - KEEP_US}u 20n uic",
                       "set filetype=binary", "write settle.raw", ".endc", ".end", ""])
-    run_ngspice(folder, "settle", deck)
-    names, data = raw.read_raw(folder / "settle.raw")
+    return final_levels(folder, "settle", deck)
+
+
+def resettled_levels(folder, body, levels):
+    """Final node levels of the deck's circuit started from another code's settled levels.
+
+    Only for a circuit at the temperature and sample of those levels; the copies
+    then follow the new code within the window, and the rest of the run lets the
+    gate filters recover from their switches' charge.
+    """
+    window = calibration_window(without_stimulus(body), start_us=RESETTLE_FROM_US,
+                                stop_us=RESETTLE_TO_US)
+    # KLU cannot hold .ic nodes in the first operating point, so this run keeps Sparse
+    deck = "\n".join([charged(window, levels["src"]), *initial_conditions(levels),
+                      ".options method=gear maxord=1 reltol=1e-4", ".control",
+                      f"tran 2n {RESETTLE_US}u {RESETTLE_US - KEEP_US}u 20n",
+                      "set filetype=binary", "write resettle.raw", ".endc", ".end", ""])
+    return final_levels(folder, "resettle", deck)
+
+
+def final_levels(folder, name, deck):
+    """Node levels at the end of a settling deck, which writes NAME.raw."""
+    run_ngspice(folder, name, deck)
+    names, data = raw.read_raw(folder / f"{name}.raw")
     levels = {}
-    for name in names:
-        match = re.fullmatch(r"v\((.+)\)", name)
+    for vector in names:
+        match = re.fullmatch(r"v\((.+)\)", vector)
         # nodes inside compact models (name#bi) take no nodeset
         if match and "#" not in match.group(1):
-            levels[match.group(1)] = float(data[name][-1])
+            levels[match.group(1)] = float(data[vector][-1])
     if "src" not in levels:
         raise measure.MeasurementError("the settling run did not give v(src)")
     return levels

@@ -74,6 +74,19 @@ def test_calibration_window_pulses_cal_en_and_needs_its_line():
         run.calibration_window(DECK)
 
 
+def test_resettling_window_closes_before_the_kept_stretch():
+    body = run.calibration_window("Vcal_en cal_en_drive 0 0\n", start_us=run.RESETTLE_FROM_US,
+                                  stop_us=run.RESETTLE_TO_US)
+    points = re.search(r"pwl\(([^)]*)\)", body).group(1).split()
+    times = [float(value.rstrip("u")) for value in points[0::2]]
+    assert times == [0, run.RESETTLE_FROM_US, run.RESETTLE_FROM_US + 0.01,
+                     run.RESETTLE_TO_US, run.RESETTLE_TO_US + 0.01]
+    # the filters recover from the window for at least as long as it lasted
+    kept_from = run.RESETTLE_US - run.KEEP_US
+    assert kept_from - run.RESETTLE_TO_US >= run.RESETTLE_TO_US - run.RESETTLE_FROM_US
+    assert 0 < run.KEEP_US < run.SETTLE_US - run.CAL_TO_US
+
+
 def test_charged_sets_the_level_and_refuses_a_deck_without_it():
     assert ".param src_level=1.269087" in run.charged(DECK, 1.2690871)
     with pytest.raises(MeasurementError, match="src_level"):
