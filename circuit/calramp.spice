@@ -10,10 +10,11 @@ XMrst crep ramp_rst vss vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8
 * comparator feed, rppd stub against gate kickback onto Crep
 XRramp crep vramp vss rppd w=1u l=4u b=0
 
-* Rthr = 72 units of the rppd w=2u l=4u that makes Rptat (5 units), 14.4 x Rptat.
+* Rthr = 73 units of the rppd w=2u l=4u that makes Rptat (5 units), 14.6 x Rptat.
 * The calibrated cutoff follows this ratio one for one. With C1 and C2 at 32
-* and 16 units, 72 units put the search near code 14 at tt, midway between
-* the slow_cold and fast_hot codes.
+* and 16 units, 73 units put the search near code 14 at tt, midway between
+* the slow_cold and fast_hot codes, and the calibrated cutoffs of mismatch
+* samples at slow_cold and fast_hot on either side of 10 MHz.
 XRt001 ithr rt001 vss rppd w=2u l=4u b=0
 XRt002 rt001 rt002 vss rppd w=2u l=4u b=0
 XRt003 rt002 rt003 vss rppd w=2u l=4u b=0
@@ -85,7 +86,8 @@ XRt068 rt067 rt068 vss rppd w=2u l=4u b=0
 XRt069 rt068 rt069 vss rppd w=2u l=4u b=0
 XRt070 rt069 rt070 vss rppd w=2u l=4u b=0
 XRt071 rt070 rt071 vss rppd w=2u l=4u b=0
-XRt072 rt071 vss vss rppd w=2u l=4u b=0
+XRt072 rt071 rt072 vss rppd w=2u l=4u b=0
+XRt073 rt072 vss vss rppd w=2u l=4u b=0
 
 * threshold tap, filtered against PTAT noise (45 kohm with 1.45 pF, 65 ns)
 XRthr ithr vthr vss rppd w=1u l=4u b=0

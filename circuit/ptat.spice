@@ -172,7 +172,7 @@ XQ2_15_6 c2 base e2 vss npn13G2 Nx=1 selft=0
 XQ2_15_7 c2 base e2 vss npn13G2 Nx=1 selft=0
 
 * Rptat, 5 series units of rppd w=2u l=4u (about 552 ohm each at typ)
-* Rthr in calramp is 72 of the same unit (14.4 x Rptat).
+* Rthr in calramp is 73 of the same unit (14.6 x Rptat).
 XRPTAT1 e2 rptat1 vss rppd w=2u l=4u b=0
 XRPTAT2 rptat1 rptat2 vss rppd w=2u l=4u b=0
 XRPTAT3 rptat2 rptat3 vss rppd w=2u l=4u b=0
