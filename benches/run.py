@@ -144,9 +144,13 @@ def without_stimulus(body):
 
 
 def settled_levels(folder, body, calibrating=False):
-    """Final node levels of a power-up from the zero state, the stimulus left out."""
+    """Final node levels of a power-up from the zero state, the stimulus left out.
+
+    Second-order gear takes a quarter of first-order gear's time steps here, with
+    final levels within 1 mV (design notes, "Solver for the settling runs").
+    """
     deck = "\n".join([calibration_window(ramped(without_stimulus(body)), calibrating),
-                      ".options method=gear maxord=1 reltol=1e-4 klu", ".control",
+                      ".options method=gear maxord=2 reltol=1e-4 klu", ".control",
                       f"tran 2n {SETTLE_US}u {SETTLE_US - KEEP_US}u 20n uic",
                       "set filetype=binary", "write settle.raw", ".endc", ".end", ""])
     return final_levels(folder, "settle", deck)
@@ -163,7 +167,7 @@ def resettled_levels(folder, body, levels):
                                 stop_us=RESETTLE_TO_US)
     # KLU cannot hold .ic nodes in the first operating point, so this run keeps Sparse
     deck = "\n".join([charged(window, levels["src"]), *initial_conditions(levels),
-                      ".options method=gear maxord=1 reltol=1e-4", ".control",
+                      ".options method=gear maxord=2 reltol=1e-4", ".control",
                       f"tran 2n {RESETTLE_US}u {RESETTLE_US - KEEP_US}u 20n",
                       "set filetype=binary", "write resettle.raw", ".endc", ".end", ""])
     return final_levels(folder, "resettle", deck)

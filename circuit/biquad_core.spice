@@ -5,10 +5,12 @@
 * solver near zero current during power-up, and at 10 uA a unit the self-heating
 * is far below 0.1 K.
 
-* Node levels above vss, at tt and code 16: see the design notes' table of
-* operating points. Each junction of the signal chain at 60 uA (k = 1) is six
-* Nx=1 units, Qin and Qo at D = 20 uA are four, and each junction of the u1
-* loop is 96 units.
+* Node levels above vss at tt and code 16, whole circuit with this core
+* extracted (settling run of the ac bench, 2026-12-25): iin, i01 and i02 1.47,
+* i03 1.96, c1 1.27, co 1.35, n1 and n2 0.74, vl 0.76, xh 1.31, xl 0.65,
+* s1 0.65, s2 1.31, cta 2.17, cf 1.29 V. Each junction of the signal chain at
+* 60 uA (k = 1) is six Nx=1 units, Qin and Qo at D = 20 uA are four, and each
+* junction of the u1 loop is 96 units.
 
 * eight npn13G2 units in parallel, the building block of the u1 loop's junctions
 .subckt npn8 c b e vss

@@ -106,4 +106,17 @@ Cw_ngate ngate vss 10f
 Cw_iref iref vss 5f
 Cw_ngw ngw vss 5f
 Cw_dst dst vss 5f
+* finger array, the nodes under the cascodes
+Cw_nin nin vss 5f
+Cw_nfix nfix vss 5f
+Cw_nb0 nb0 vss 2f
+Cw_nb1 nb1 vss 2f
+Cw_nb2 nb2 vss 2f
+Cw_nb3 nb3 vss 3f
+Cw_nb4 nb4 vss 4f
+Cw_sb0 sb0 vss 2f
+Cw_sb1 sb1 vss 2f
+Cw_sb2 sb2 vss 2f
+Cw_sb3 sb3 vss 3f
+Cw_sb4 sb4 vss 4f
 .ends

@@ -29,8 +29,12 @@ every scaled branch, so the factor of 1.5 was set by the power row.
 
 ## Blocks and currents
 
-Every junction at 60 uA is six Nx=1 units (10 uA a unit, as in the first cut).
-Qin and Qo at D = 20 uA stay at four units. The dac's master runs at
+Every junction of the signal chain at 60 uA is six Nx=1 units (10 uA a unit,
+as in the first cut), and Qin and Qo at D = 20 uA stay at four units. Each
+junction of the u1 loop is 96 units (0.63 uA a unit), twelve instances of an
+eight-unit cell, so that the loop's mismatch moves the trim code by about 2.5%
+of k (design notes, "The trim range over mismatch at slow_cold and
+fast_hot"). The dac's master runs at
 k Iref/2 = 10 uA with k = 0.70 + 0.60 code/31, and every copy is a multiple of
 it.
 
@@ -39,11 +43,12 @@ it.
 | Qin, Qo | D = 20 uA each | input, output | 4 units each |
 | Q01 | I01 = 60 uA | dac i01, six times the master | 6 units |
 | Q02 | I02 = 60 uA | dac i02, six times the master | 6 units |
-| D1 to D3 | I03 = 60 uA | dac i03, six times the master | 6 units each |
+| D1 to D3 | I03 = 60 uA | dac i03, six times the master | 96 units each |
 | Q1 | IC1 = u1 = 60 uA | vdd through Mc1 and the ramp copy's diode Mcp | 6 units |
-| Q2, Ta | IC2 = Id = 60 uA | vdd through Mta | 6 units each |
-| F, Tf | If = I03 = 60 uA | vdd through Mf, sunk by Tf | 6 units each |
-| Tx | u1 = 60 uA | from node n1 | 6 units |
+| Q2 | IC2 = Id = 60 uA | vdd through Mta | 6 units |
+| Ta | IC2 = Id = 60 uA | vdd through Mta | 96 units |
+| F, Tf | If = I03 = 60 uA | vdd through Mf, sunk by Tf | 96 units each |
+| Tx | u1 = 60 uA | from node n1 | 96 units |
 | sink under n1 (Ms1) | I01 = 60 uA | 30u/4u, 1.56 kohm | |
 | sinks under n2 (Ms2a, Ms2b) | Id + I02 = 120 uA | 30u/4u each, 1.56 kohm each | |
 | sink master (Ms0) | 10 uA | dac id, equal to the master, 5u/4u, 9.36 kohm | |

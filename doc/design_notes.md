@@ -426,7 +426,19 @@ KLU. The ac bench at fast_hot still falls back on gmin and source
 stepping and takes 3.4 minutes (-0.05 dB; `signoff sim`, schematic). With the
 reworked PTAT block below the ac and loop benches at fast_hot converged from
 their seeds. The settling runs later moved to first-order gear (see the 60 uA
-core in the release).
+core in the release), whose stop was in QS, a device the PTAT no longer has.
+
+With the 96-unit u1 loop (704 npn13G2 units in the extracted core) the settling
+runs are back on KLU, keep only their last 0.1 us, and use second-order gear.
+On the ac bench's settling run at tt (2026-12-25, four variants side by side)
+first-order gear took 265 s and 8,721 time points, a 50 ns largest step 257 s,
+trtol=20 151 s, and second-order gear 62 s and 2,272 points. Its final levels
+lay within 0.8 mV of first-order gear's on the comparator's idle nodes and
+within 0.2 mV elsewhere, with v(src) the same to 0.1 uV, and the ac, step and
+thd5 benches gave the same figures to the last printed digit at all three
+corners (`signoff sim`, extracted core). reltol=1e-3 in the settling run alone
+ran the tt run in a third of the time but stopped at fast_hot with 'timestep
+too small' in a Q1 unit of the PTAT at 11.0 us, so reltol stays at 1e-4.
 
 ## Cal bench run time
 
@@ -450,10 +462,19 @@ largest step (5 ns) late, which bounds the crossing time's error at 0.16% of
 the 3.2 us ramp. Code and done time were the same (code 17, 28.13 us against
 28.13 us) with the pulse clock, with tanh edges at 5 ns and at 10 ns steps.
 
-The .ac response is seeded by a settling run at the code found. Seeds from the
+The .ac response is seeded by the levels of the code found. Seeds from the
 code 16 settling run sent Newton to a wrong state at slow_cold (code 26:
 18.5 uA out against 20.5 uA at the end of the search), which the bench's own
-check refused.
+check refused. Those levels come from a 4 us run that starts from the code-16
+settled levels at the code found, with the copies' gate filters shorted for
+its first 2 us (resettled_levels in benches/run.py), in place of a second
+power-up; the three corners gave the same codes and cutoffs both ways (14, 24
+and 6 at 9.8359, 9.8272 and 10.048 MHz, Rthr at 72 units, 2026-12-24). At 80 C
+and above the response still comes from the tone run after a whole settling
+run. The .ac run at fast_hot converged from resettled levels on three runs
+(nominal and seed-13 samples 1 and 2, 2026-12-25) and read 0.41 to 0.44% above
+the tones, 10.089 against 10.048 MHz at the nominal corner; the bench keeps the
+tones there.
 
 ## A core for the noise row
 
@@ -818,14 +839,12 @@ mismatch is small, so they do not count here.
 The trim range leaves little for mismatch. The corners take the cutoff over
 the R C spread of the kit, about a factor 1.45 between slow_cold and
 fast_hot, out of the dac's 1.86 (0.7 to 1.3). With tt centred on code 14,
-slow_cold on 24 and fast_hot on 6 (next section), the code's sigma must stay under about
-3.4% of k for three sigma to stay inside codes 1 to 30 at both corners. That
-asks for about 64 units in each of the six u1 groups (3.1%, with the MOS
-copies' 1% beside it) and, for 0.5 dB of gain sigma, about four times the
-signal chain's units. That core has 576 npn13G2 units against today's 78. A
-first try (u1 groups at 48, chain at five times, 497 units) ran the static
-search step and .ac in 3.8 minutes against 2.0, so every whole-circuit bench
-would take about twice as long. This change is not in the release yet.
+slow_cold on 24 and fast_hot on 6 (next section), the code's sigma must stay
+under about 3.4% of k for three sigma to stay inside codes 1 to 30 at both
+corners. With 6 units a group it was 10%. Each u1 group now has 96 units
+(2.5% of k from the six groups together), see "The trim range over mismatch
+at slow_cold and fast_hot". The signal chain keeps its 4 and 6 units, so the
+gain's spread over mismatch is unchanged.
 
 ## Centring the trim range
 
