@@ -438,7 +438,13 @@ def response(env, folder, header, code, name, iout_reference=None, untrimmed=Non
     """
     body = static_body(header, env, code)
     hot = temperature_of(header) >= HOT_C
-    if untrimmed is None or hot:
+    if hot:
+        # The tone run's operating point holds every node at these levels. With
+        # second-order gear's levels one fast_hot sample fell to gmin stepping
+        # for over 20 minutes; with first-order gear's it converged at once
+        # (design notes, "Solver for the settling runs").
+        levels = settling.settled_levels(folder, body, order=1)
+    elif untrimmed is None:
         levels = settling.settled_levels(folder, body)
     else:
         levels = settling.resettled_levels(folder, body, untrimmed)

@@ -143,14 +143,17 @@ def without_stimulus(body):
     return "\n".join(line for line in body.splitlines() if not re.match(r"(?i)^istim", line))
 
 
-def settled_levels(folder, body, calibrating=False):
+def settled_levels(folder, body, calibrating=False, order=2):
     """Final node levels of a power-up from the zero state, the stimulus left out.
 
-    Second-order gear takes a quarter of first-order gear's time steps here, with
-    final levels within 1 mV (design notes, "Solver for the settling runs").
+    Second-order gear (order 2) takes a quarter of first-order gear's time steps
+    here, with final levels within 1 mV (design notes, "Solver for the settling
+    runs"). The cal bench's tone run asks for first-order gear.
     """
+    if order not in (1, 2):
+        raise measure.MeasurementError(f"gear order {order}, not 1 or 2")
     deck = "\n".join([calibration_window(ramped(without_stimulus(body)), calibrating),
-                      ".options method=gear maxord=2 reltol=1e-4 klu", ".control",
+                      f".options method=gear maxord={order} reltol=1e-4 klu", ".control",
                       f"tran 2n {SETTLE_US}u {SETTLE_US - KEEP_US}u 20n uic",
                       "set filetype=binary", "write settle.raw", ".endc", ".end", ""])
     return final_levels(folder, "settle", deck)

@@ -87,6 +87,32 @@ def test_resettling_window_closes_before_the_kept_stretch():
     assert 0 < run.KEEP_US < run.SETTLE_US - run.CAL_TO_US
 
 
+SETTLE_BODY = DECK + "Vcal_en cal_en_drive 0 0\n"
+
+
+@pytest.mark.parametrize("order", [1, 2])
+def test_settling_deck_takes_the_gear_order(monkeypatch, tmp_path, order):
+    decks = []
+    monkeypatch.setattr(run, "final_levels", lambda folder, name, deck: decks.append(deck) or {"src": 1.4})
+    run.settled_levels(tmp_path, SETTLE_BODY, order=order)
+    options = [line for line in decks[0].splitlines() if line.startswith(".options")]
+    assert options == [f".options method=gear maxord={order} reltol=1e-4 klu"]
+
+
+def test_settling_deck_defaults_to_second_order(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(run, "final_levels", lambda folder, name, deck: decks.append(deck) or {"src": 1.4})
+    run.settled_levels(tmp_path, SETTLE_BODY)
+    assert "maxord=2 " in decks[0] and "maxord=1" not in decks[0]
+
+
+@pytest.mark.parametrize("order", [0, 3, "2"])
+def test_settling_deck_refuses_another_order(monkeypatch, tmp_path, order):
+    monkeypatch.setattr(run, "final_levels", lambda folder, name, deck: pytest.fail("ran"))
+    with pytest.raises(MeasurementError):
+        run.settled_levels(tmp_path, SETTLE_BODY, order=order)
+
+
 def test_charged_sets_the_level_and_refuses_a_deck_without_it():
     assert ".param src_level=1.269087" in run.charged(DECK, 1.2690871)
     with pytest.raises(MeasurementError, match="src_level"):

@@ -86,3 +86,34 @@ def test_crossing_deck_refuses_a_circuit_without_the_ramp_reset(monkeypatch):
     monkeypatch.setattr(cal, "static_body", lambda header, env, code: "Vcal_en cal_en_drive 0 0\n.param src_level=1.4")
     with pytest.raises(MeasurementError, match="Vramp_rst"):
         cal.crossing_deck("* header", {}, 20, {"src": 1.27})
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("temperature, untrimmed, expected", [
+    (105, None, ("settle", 1)),
+    (105, {"src": 1.3}, ("settle", 1)),
+    (27, None, ("settle", 2)),
+    (-40, {"src": 1.3}, ("resettle", None)),
+])
+def test_response_levels_come_from_the_run_its_temperature_needs(monkeypatch, temperature, untrimmed,
+                                                                  expected):
+    """The tone run at 80 C and up starts from a first-order settling run, .ac from the others."""
+    calls = []
+
+    def settled_levels(folder, body, calibrating=False, order=2):
+        calls.append(("settle", order))
+        raise Stop
+
+    def resettled_levels(folder, body, levels):
+        calls.append(("resettle", None))
+        raise Stop
+
+    monkeypatch.setattr(cal.settling, "settled_levels", settled_levels)
+    monkeypatch.setattr(cal.settling, "resettled_levels", resettled_levels)
+    monkeypatch.setattr(cal, "static_body", lambda header, env, code: "")
+    with pytest.raises(Stop):
+        cal.response({}, Path("."), f".temp {temperature}\n", 16, "calibrated", untrimmed=untrimmed)
+    assert calls == [expected]

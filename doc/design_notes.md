@@ -440,6 +440,14 @@ corners (`signoff sim`, extracted core). reltol=1e-3 in the settling run alone
 ran the tt run in a third of the time but stopped at fast_hot with 'timestep
 too small' in a Q1 unit of the PTAT at 11.0 us, so reltol stays at 1e-4.
 
+In the CI run of commit 1fe7d90 the cal bench's tone run of fast_hot sample 3
+(CI's seed) fell to dynamic and then true gmin stepping for its operating
+point, which holds every node at the settled levels, and ran on for more than
+20 minutes. The same deck with first-order gear's levels, which differ from
+second-order gear's by at most 0.54 mV (the comparator's idle nodes), solved
+its operating point at once. The tone run at 80 C and above therefore starts
+from a first-order settling run; every other settling run is second-order.
+
 ## Cal bench run time
 
 One cal run at tt of the first cut took 9.4 minutes of one core (power-up
@@ -882,6 +890,83 @@ thd_5mhz (-35.0 dBc). Its ten tt samples ended on codes 14, 13, 9, 14, 16, 23,
 11, 6, 9 and 12 at 9.93 to 10.20 MHz. The 100 MHz response read -40.15 dB at
 fast_hot (code 16) against -40 dB, close to its limit, because the smaller
 capacitor array raises the untrimmed cutoff at code 16.
+
+## The trim range over mismatch at slow_cold and fast_hot
+
+Failure. The cal bench on the extracted core, six fixed-seed mismatch samples
+at slow_cold and six at fast_hot (`signoff sim`, seeds 1 to 6, commit 09aebef,
+2026-12-24), ended on codes 23, 22, 17, 25 and 31 at slow_cold, and sample 4
+never calibrated, because bias_ok never rose (next section). Sample 6 ended
+on code 31 with cal_fail high at 9.494 MHz, under the row's 9.5 MHz. At
+fast_hot the codes were 5, 5, 1, 5, 7 and 13 (10.00 to 10.25 MHz). The code's
+sigma was 5.1 codes at slow_cold and 4.0 at fast_hot, about 10% of k, so three
+sigma reached past both ends of the range. CI sampled only at tt, where 14
+codes lie on either side of the nominal code, so it never showed this.
+
+Cause. The six junction groups of the u1 loop (D2, D3, Ta, F, Tf, Tx), 6
+units each, move u1 and the code one for one (previous sections).
+
+Fix. Every junction of the u1 loop, D1 included, has 96 npn13G2 units, twelve
+instances of an eight-unit cell (npn8 in the core netlist). The six groups
+then give the code 2.5% of k. The signal chain keeps its 4 and 6 units. The
+layout spreads each matched set of groups over rows of 48 units, fourteen u1
+rows interleaved about a common centre line: the core grew from 392.1 x
+374.7 um to 413.9 x 507.0 um, and its extraction holds 738 npn13G2 (704 units
+and 34 dummies), DRC clean and matched in LVS.
+
+Three more failures came with the larger loop, each found on `signoff sim`
+runs at the three corners:
+
+1. Power-up stress. The dac's copies reach the core 1.5 to 3 us after the
+   sinks, and the 96-unit D1 to D3 stack charges slowly on its own. Until
+   then Q2 pulls xh to vss while the cascodes already hold cta and cf up,
+   which put 1.59 V on Ta at slow_cold and 1.35 V at tt (schematic core). A
+   quarter of the master, from the fast gate line (XMPst, 5u/2u), now feeds
+   i03 through XMSst until en rises, and the largest power-up VCE fell to
+   1.05, 1.16 and 0.98 V at tt, slow_cold and fast_hot.
+2. Seeded operating points. With .ic seeds the thd deck at tt and code 31 and
+   at fast_hot and code 0 fell through gmin and source stepping. A shunt of
+   1e14 ohm on every node (`rshunt`, the [spice] options of the configuration)
+   gives them a solution; at code 16 THD read -56.5531 dBc with it against
+   -56.5529 dBc without, while 1e10 ohm moved it to -57.8 dBc.
+3. The drawn core's cutoff. The u1 nets carry 0.5 to 1.1 pF each in the
+   extraction, against about 70 fF before, which put the drawn core's
+   untrimmed cutoff 2.7% below its schematic (core_ac at tt, 10.36 against
+   10.65 MHz). With Rthr at 72 units the calibrated cutoff of ten seed-13
+   samples at slow_cold fell to 9.67 MHz (mean 9.79 MHz); 76 units overshot
+   (10.41, 10.47 and 10.51 MHz at the nominal corners). Rthr is 73 units.
+4. A simulator stop. Sample 130003 at fast_hot stopped with 'timestep too
+   small' at the dac's nfix node at 24.6 us of its search. The finger array's
+   nodes under the cascodes now carry wire estimates of 2 to 5 fF, and the
+   same deck runs to its end.
+
+Result. `make mismatch-corners` (ten seed-13 samples at slow_cold and at
+fast_hot, Rthr 73 units, extracted core, 2026-12-25):
+
+«TABLE»
+
+Cost. The 704 units made every whole-circuit bench slower: the CI run of
+commit cb8e34e took 73.6 minutes and 372 CPU minutes on 8 cores. «SETTLE»
+
+The 5 MHz distortion at fast_hot (thd5 bench, code 16) was -35.02 dBc before
+and is -34.89 dBc after (tt -37.20, slow_cold -39.97 dBc); it stays in
+`signoff/pending`.
+
+## The supply detector's trip over mismatch
+
+Sample 4 of the slow_cold run above never raised bias_ok. At slow_cold the
+PTAT core's mirror runs in its linear region on 0.19 to 0.30 V of source-drain
+voltage, which pcas sets, and pcas spreads by about 40 mV with the single-unit
+XQB. The uncascoded copy XMPIP that feeds the detector's divider therefore
+followed pcas rather than Iptat, and sample 4 carried 13% more current, which
+put its rising trip at 3.04 V, above the 3.0 V supply. XMPCIP (0.7u/1u, gate
+on pcas) now holds the copy like the core's own outputs; at that size the
+copy's dependence on pcas cancels at slow_cold and fast_hot
+(tests/cases/ptat_trip_pcas.sp moves pcas with a current and prints the trip).
+On the block deck the rising trip at slow_cold went from 2.946 V mean, 24.7 mV
+sigma and 3.038 V worst (seeds 1 to 20) to 2.926 V, 10.2 mV and 2.947 V
+(seeds 1 to 40); at fast_hot the sigma went from 33.8 to 17.6 mV. The nominal
+trips are 2.892, 2.926 and 2.857 V rising at tt, slow_cold and fast_hot.
 
 ## The input buffer, not in the release
 
