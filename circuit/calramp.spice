@@ -12,8 +12,8 @@ XRramp crep vramp vss rppd w=1u l=4u b=0
 
 * Rthr = 73 units of the rppd w=2u l=4u that makes Rptat (5 units), 14.6 x Rptat.
 * The calibrated cutoff follows this ratio one for one. With C1 and C2 at 32
-* and 16 units, 73 units put the search near code 14 at tt, midway between
-* the slow_cold and fast_hot codes, and the calibrated cutoffs of mismatch
+* and 16 units, 73 units put the search on code 15 at tt, 25 at slow_cold and
+* 6 at fast_hot (extracted core), and the calibrated cutoffs of mismatch
 * samples at slow_cold and fast_hot on either side of 10 MHz.
 XRt001 ithr rt001 vss rppd w=2u l=4u b=0
 XRt002 rt001 rt002 vss rppd w=2u l=4u b=0
