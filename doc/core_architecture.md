@@ -103,7 +103,7 @@ cal_en is high. Crep grew with C1 (2 to 3 units), so the crossing time tracks
 Crep/IC1 while the cutoff tracks sqrt(u1 Id)/sqrt(C1 C2), and the two still
 share the unit capacitor and Q1's own current.
 
-Rthr is 72 units of the rppd that makes Rptat (5 units), 14.4 Rptat. The drawn
+Rthr is 73 units of the rppd that makes Rptat (5 units), 14.6 Rptat. The drawn
 core's coupling puts 4.69 pF on crep at tt, above the 4.35 pF of its three
 units, and with the schematic tree's 84 units the ramp crossed 9 to 12% late at
 every corner (design notes, "The 60 uA core, second round"). 77 units then put
@@ -113,9 +113,12 @@ tt, ac bench, extracted core), and the search, which sees only the ramp, does
 not follow the rail. With 80 units the search ended at code 20 at tt, 31 at
 slow_cold and 11 at fast_hot (design notes, "The stiff vl rail"). C1 and C2
 then went from 36 and 18 units to 32 and 16, and Rthr to 72 units, which
-scales the trim current and the ramp alike by 8/9 at the same cutoff. The
-search now ends at code 14 at tt, 24 at slow_cold and 6 at fast_hot (design
-notes, "Centring the trim range").
+scales the trim current and the ramp alike by 8/9 at the same cutoff. With
+96 units in each u1 junction the drawn core's u1 nets carry 0.5 to 1.1 pF,
+which puts its untrimmed cutoff 2.7% below its schematic, and Rthr went from
+72 to 73 units. The search now ends at code 15 at tt, 25 at slow_cold and 6
+at fast_hot (design notes, "Centring the trim range" and "The trim range over
+mismatch at slow_cold and fast_hot").
 
 The filters add one event to the sequence. When cal_en falls, both switches open
 and inject charge onto the filter capacitors, and the lines return through the

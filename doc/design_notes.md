@@ -757,7 +757,8 @@ item is listed.
 
 ## Mismatch spread and its sources
 
-In the sign-off run of this release's circuit CI's ten samples at tt calibrated to 10.07, 9.98, 10.02, 9.70, 10.24,
+In the sign-off run of an earlier circuit (6 units in each u1 junction, Rthr at
+80 units) CI's ten samples at tt calibrated to 10.07, 9.98, 10.02, 9.70, 10.24,
 9.74, 10.08, 10.34, 10.02 and 9.93 MHz (samples 1 to 10, codes 9 to 24), a
 1.95% sigma, and every sample met fc_cal_mismatch. `make mismatch30` on the
 same tree (seeds 70001 to 70030, 2026-12-24) gave 29 cutoffs from 9.66 to
@@ -807,6 +808,9 @@ finished. The next steps would be more units in the PTAT pair and in the core
 junctions, and longer devices in the PTAT mirror. Splits inside a family were
 not run, nor any corner but tt. The proxy and the family runs were scratch
 scripts and decks, not part of the repository.
+
+With 96 units in each u1 junction and Rthr at 73 units, CI's ten tt samples
+(CI run of 749c7ba) end on codes 14 to 18 at 9.83 to 10.25 MHz, 1.3% sigma.
 
 ## Mismatch of the core's junctions, group by group
 
@@ -907,15 +911,15 @@ Cause. The six junction groups of the u1 loop (D2, D3, Ta, F, Tf, Tx), 6
 units each, move u1 and the code one for one (previous sections).
 
 Fix. Every junction of the u1 loop, D1 included, has 96 npn13G2 units, twelve
-instances of an eight-unit cell (npn8 in the core netlist). The six groups
-then give the code 2.5% of k. The signal chain keeps its 4 and 6 units. The
-layout spreads each matched set of groups over rows of 48 units, fourteen u1
+instances of an eight-unit cell (npn8 in the core netlist). By the weights
+above the six groups then give the code 2.5% of k. The signal chain keeps its
+4 and 6 units. The layout spreads each matched set of groups over rows of 48 units, fourteen u1
 rows interleaved about a common centre line: the core grew from 392.1 x
 374.7 um to 413.9 x 507.0 um, and its extraction holds 738 npn13G2 (704 units
 and 34 dummies), DRC clean and matched in LVS.
 
-Three more failures came with the larger loop, each found on `signoff sim`
-runs at the three corners:
+Four more failures came with the larger loop, each found on `signoff sim`
+runs:
 
 1. Power-up stress. The dac's copies reach the core 1.5 to 3 us after the
    sinks, and the 96-unit D1 to D3 stack charges slowly on its own. Until
@@ -940,16 +944,38 @@ runs at the three corners:
    nodes under the cascodes now carry wire estimates of 2 to 5 fF, and the
    same deck runs to its end.
 
-Result. `make mismatch-corners` (ten seed-13 samples at slow_cold and at
-fast_hot, Rthr 73 units, extracted core, 2026-12-25):
+Result. The cal bench on ten seed-13 samples at slow_cold and ten at fast_hot
+(the `signoff sim` of `make mismatch-corners`, run one corner at a time,
+Rthr 73 units, extracted core, 2026-12-25):
 
-«TABLE»
+| Corner | Nominal code | Codes of the ten samples | Code sigma | Cutoff, MHz | Misses |
+|---|---|---|---|---|---|
+| slow_cold | 25 (9.99 MHz) | 25, 25, 26, 24, 24, 25, 27, 25, 25, 25 | 0.88 | 9.69 to 10.25, mean 9.95 | none |
+| fast_hot | 6 (10.05 MHz) | 6, 7, 7, 6, 5, 7, 7, 7, 7, 7 | 0.70 | 10.01 to 10.48, mean 10.13 | none |
+
+No sample raised cal_fail. The nominal code plus and minus three sigma spans
+22.4 to 27.6 at slow_cold and 3.9 to 8.1 at fast_hot, inside 1 to 30. The
+measured code sigma, 1.4% of k at slow_cold and 1.7% at fast_hot, lies below the 2.5% that
+the weights give for the six groups; ten samples know a sigma to about a
+quarter. The cutoff's own spread (1.9% and 1.3% sigma) is the threshold and
+ramp terms of "Mismatch spread and its sources", which the trim does not see.
+The fast_hot run's settling runs used first-order gear up to sample 7 and
+second-order gear from sample 8, and the tone runs of samples 8 to 10 started
+from second-order levels, where the bench now takes first-order ones (see
+"Solver for the settling runs"); the slow_cold run is the bench as it stands.
+CI's own row (fc_cal_mismatch_corners) runs three samples a corner with CI's
+seed.
 
 Cost. The 704 units made every whole-circuit bench slower: the CI run of
-commit cb8e34e took 73.6 minutes and 372 CPU minutes on 8 cores. «SETTLE»
+commit cb8e34e took 73.6 minutes and 372 CPU minutes on 8 cores. Second-order
+gear cuts each settling run to about a quarter of its time steps ("Solver for
+the settling runs"), but the CI run of commit 749c7ba still took 83.1 minutes
+and 453 CPU minutes, about 190 minutes on 2 cores, over the 120 that CI must
+stay within there (see "Run times of this release"; listed in
+signoff/pending).
 
 The 5 MHz distortion at fast_hot (thd5 bench, code 16) was -35.02 dBc before
-and is -34.89 dBc after (tt -37.20, slow_cold -39.97 dBc); it stays in
+(commit 09aebef) and is -34.89 dBc after (tt -37.20, slow_cold -39.97 dBc); it stays in
 `signoff/pending`.
 
 ## The supply detector's trip over mismatch
@@ -1005,6 +1031,14 @@ I03 squared. Holding every copy off until ok would end it, but the three
 variants of that above took the largest VCE on the 10 us ramp to 1.68 to
 1.81 V, because the core then starts on a supply already at its final level.
 The item is listed.
+
+A run of the same 1 ms ramp deck at tt to 620 us, with bias_ok, cal_en and
+rst_n saved (scratch deck from the cal bench's own functions, extracted core,
+2026-12-25), shows bias_ok high once from 249.7 to 252.3 us, at vdd 0.82 V and
+vddd 0.60 V, 52 clock cycles, while rst_n is still low (it rises at 500 us);
+cal_en stays low to the run's end. Were rst_n released before that pulse,
+cal_sar would start a search on it and abandon it when bias_ok falls
+(signoff/pending, bias_ok_glitch).
 
 ## The start-up device QS
 
@@ -1105,6 +1139,32 @@ The same CI run of commit 371c015 (bench scripts tidied, no circuit change)
 took 23.9 minutes and 139 CPU minutes with the same figures and the same last
 line, the rows 16.7 minutes and the faults 6.6 minutes, so a run on this
 machine varies by about a quarter.
+
+With 704 units in the core the whole CI run of commit cb8e34e (`HOME` empty,
+`CI=true bash .ci/run` on a clean clone, 8 cores, 2026-12-24, a second run on
+two other cores beside it) took 73.6 minutes and 372 CPU minutes. The cal
+bench's 21 runs took 201 minutes of that, the thd bench 45 and the model bench
+40. With second-order gear in the settling runs and three samples a corner in
+the far-corner mismatch row instead of four, the CI run of commit 749c7ba (the
+same way, 8 cores, nothing else running, 2026-12-25) took 83.1 minutes and
+453 CPU minutes (user and system time of the whole run), with exit status 0:
+the whole circuit's rows 55.6 minutes, its three faults 25.4 minutes (the
+ramp-copy fault reruns the cal bench at every corner, 14 minutes at fast_hot).
+The two runs were not made alike (the earlier one had a second run beside
+it), so they do not show what each change saved. On two cores (`taskset -c
+0,1`, the same commit, its first 24 minutes beside another CI run on the other
+six cores) the build,
+pytest and the drawn core's sign-off took 3.3 minutes and a cal run at tt
+7.4 to 9.8 minutes; at that pace, and from the 453 CPU minutes, the whole
+run needs about 190 minutes, over the 120 it must stay within; that run was
+stopped once its first six cal runs had ended. The largest costs are the cal bench's search transient (about
+3.4 minutes a run on an idle core, 27 of them with the faults, the drift,
+dropout and system benches), the thd bench's nine runs and the five static
+searches of the power, noise and model benches (five 6 us crossing runs at
+2 ns steps each). On 2026-12-25 the power bench's search ran past its
+15-minute limit in `make power-codes` with the machine loaded (its five
+fixed-code runs read 1.436 to 2.260 mW), and took 14 minutes in the CI run of
+1fe7d90, so the power, noise and model benches now have 30 minutes.
 
 ## The model
 
