@@ -307,3 +307,8 @@ built yet and a row or limit is missed, the item stands in ``signoff/pending``.
      - high
      - Not built: the signal chain keeps 4 and 6 units. Ten tt samples give -1.98 to +1.75 dB (1.16 dB sigma), stated in README and datasheet; the row holds at the corners.
      - ``gain`` row; README and datasheet
+   * - R47
+     - The datasheet's overshoot on the 1 ms ramp (302 uA, about 15 times) was read on an earlier release.
+     - low
+     - Withdrawn from datasheet and pending; no figure of this release is recorded.
+     - reading

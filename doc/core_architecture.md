@@ -80,21 +80,21 @@ I01 I02/I03^2 at dc.
 
 ## Noise and power
 
-The noise row asks for 46 dB (21.3 nA). The noise bench gives 19.82 nA
-(46.61 dB) at tt and code 16 (README, "Results", extracted core). The model
-splits the same case by device (design notes, "The model"). Qo and Qin lead
+The noise row asks for 46 dB (21.3 nA). The noise bench gives 19.84 nA
+(46.60 dB) at tt and code 15, the code that its own search finds (README,
+"Results", extracted core). The model splits the noise at code 16 by device
+(design notes, "The model"). Qo and Qin lead
 with 7.9 and 7.2 nA, Q01, Q2, Q02 and Q1 follow with 4.3 to 5.3 nA each, then
 the dac's i01 and i03 copies (4.9 and 4.6 nA) and the u1 loop's five active
 junctions (4.1 to 4.2 nA each).
 
 At k = 1 the core's six 60 uA branches (the three dac copies and IC1, IC2 and
 If through their cascodes) take 360 uA from vdd, and the dac's id and iu take
-50 uA more. The power bench gives 1.91 mW at code 16, and the power deck
-settled at code 18, the code that the search finds at tt, gives 1.96 mW
-(design notes, "The 60 uA core in the release"). Every dac copy scales with k,
-so the power rises with the code, and a part whose search ends high in the
-range draws more. The power over the codes that mismatch samples reach is not
-recorded yet.
+50 uA more. The power bench gives 1.835 mW at code 15, the code that its own
+search finds at tt (README, "Results", extracted core). Every dac copy scales
+with k, so the power rises with the code: 1.44, 1.65, 1.86, 2.07 and 2.26 mW
+at codes 0, 8, 16, 24 and 31 (`make power-codes`, tt), so the tt mismatch
+samples' codes 14 to 18 span about 1.81 to 1.92 mW.
 
 ## Calibration
 

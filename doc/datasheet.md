@@ -207,7 +207,7 @@ ones an integrator will notice: at 105 C the distortion at 5 MHz and m = 50%
 is -34.9 dBc, where the project holds -37 dBc (the source's 1 pF on iin sets
 it); the passband gain is not trimmed and spreads about 1.2 dB sigma over
 mismatch; and on a 1 ms supply ramp the
-output current overshoots to about 15 times its level for a few hundred
-microseconds before the bias is up. Above 150 MHz the response levels off near
+output current overshoots far above its level for a few hundred microseconds
+before the bias is up, at every corner. Above 150 MHz the response levels off near
 -43 dB (tt), where the vl rail's capacitor and the core's own parasitics take
 over.

@@ -1024,7 +1024,9 @@ end.
 
 The output current does not come up cleanly on that ramp. In the tt run, run
 again by hand with iout saved, iout rose to 302 uA at 701 us (vdd 2.31 V,
-iin 13.5 uA) and fell to its level of 15.8 uA by 800 us. Between vdd of about
+iin 13.5 uA) and fell to its level of 15.8 uA by 800 us. That figure is of the
+release of that date, before the stiff vl rail and the 5 uA pb leg, and does
+not stand for this release, of which no figure is recorded. Between vdd of about
 1.0 and 2.3 V the dac's i03 is short of headroom under its three-diode stack
 while I01 and I02 are already at their current, and iout goes as I01 I02 over
 I03 squared. Holding every copy off until ok would end it, but the three
