@@ -153,9 +153,9 @@ and the copies follow the master through the 1.5 us slow path. That choice came
 from four variants run on the cal bench (design notes, "The 60 uA core in the
 release"). A junction from xh onto n1 was tried as a start-up aid and broke the
 settling runs at fast_hot, so it was left out. No bench yet starts the loop from
-IC2 at zero, and on the 1 ms supply ramp iout still overshoots while i03 is
-short of headroom (design notes, "Calibration on the 1 ms ramp"). Both are
-listed as open.
+IC2 at zero, and on the 1 ms supply ramp iout still overshoots before the
+bias is up; on an earlier release i03 was found short of headroom there
+(design notes, "Calibration on the 1 ms ramp"). Both are listed as open.
 
 ## More noise margin
 
